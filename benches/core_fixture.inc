@@ -1,0 +1,68 @@
+* ------------------------------------------------------------------------------
+* core_fixture.inc
+* Core, replica and column 0 with their control and loads
+* ------------------------------------------------------------------------------
+
+.include $ROOT/spice/hoycs_column.spice
+.include $ROOT/spice/hoycs_core.spice
+.include $ROOT/spice/hoycs_replica.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and static pins
+* ------------------------------------------------------------------------------
+* The supplies ramp up over the first 0.5 ns. The operating point is then the
+* trivial one at 0 V, which ngspice always finds, and every latch settles
+* during the ramp before the first clock edge.
+VVDD   VDD   0     pwl(0 0 0.5n {vdd})
+VVDDP  VDDP  0     pwl(0 0 0.5n {vdd})
+VVDDC  VDDC  0     pwl(0 0 0.5n {vdd})
+VTRIM0 TRIM0_src 0 {vdd*(code - 2*floor(code/2))}
+VTRIM1 TRIM1_src 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+VTRIM2 TRIM2_src 0 {vdd*floor(code/4)}
+VVREF  VREF_src  0 {vdd/2 + 0.04}
+RTRIM0 TRIM0_src TRIM0 500
+RTRIM1 TRIM1_src TRIM1 500
+RTRIM2 TRIM2_src TRIM2 500
+RVREF  VREF_src  VREF  1k
+
+* ------------------------------------------------------------------------------
+* Control, window generator and column 0
+* ------------------------------------------------------------------------------
+XCTRL  CLK WE TRIM_EN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 HOLD HOLDB DWEN WDONE
++ CK WACT WEN RWEN WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD 0 hoycs_ctrl
+XCORE  WACT CK TRIM0 TRIM1 TRIM2 IWEN DWEN HOLD HOLDB WDONE
++ D0 WEN CSEN WBL0 WBLB0 SWG0 VDDP VDDC 0 hoycs_core
+* The cells of column 0 load its bitlines but are not written here, so their
+* wordlines are held off and the write decoder is its input load alone.
+XCOL0  WBL0 WBLB0 RBL0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ VDD 0 hoycs_column
+XREP   RD RWEN IWEN DWEN HOLD HOLDB VREF PASS VDD 0 hoycs_replica
+
+* ------------------------------------------------------------------------------
+* Decoder and read-side loads of the control block
+* ------------------------------------------------------------------------------
+* decoder pins (enable about 35 fF) and read column inputs, estimated
+CLWWLEN WWLEN 0 35f
+CLWAL0  WAL0  0 5f
+CLWAL1  WAL1  0 5f
+CLWAL2  WAL2  0 5f
+CLWAL3  WAL3  0 5f
+CLREN   REN   0 35f
+CLPREB  PREB  0 40f
+CLRLAT  RLAT  0 40f
+CLRAL0  RAL0  0 5f
+CLRAL1  RAL1  0 5f
+CLRAL2  RAL2  0 5f
+CLRAL3  RAL3  0 5f
+* RBL0 of the column holds no read here
+RRBL0   RBL0  VDD 10k
+
+* ------------------------------------------------------------------------------
+* Bias start
+* ------------------------------------------------------------------------------
+* The leg bias divider carries only a subthreshold current, so from the 0 V
+* start its decoupling would take tens of nanoseconds to charge. The testbench
+* starts it at its settled value, 0.6 VDD, as after power-up.
+.ic v(xcore.xpgen.vbn)={0.6*vdd}

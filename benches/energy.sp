@@ -1,0 +1,36 @@
+HOYCS energy testbench: write energy of column 0 in both modes
+* ------------------------------------------------------------------------------
+* energy.sp
+* Write energy of column 0, sharing against conventional mode
+* ------------------------------------------------------------------------------
+
+.param code=4
+.include core_fixture.inc
+.include column_loads_estimated.inc
+.include stimulus/energy.inc
+.save v(clk) v(pass) v(vdd) i(vvddc) i(vvddp)
+
+.include search.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* trimmed code, or the longest one after a failed search
+let use = trim_code
+if trim_code gt 7
+  let use = 7
+end
+alterparam code=$&use
+reset
+tran 5p 51n
+wrdata energy_trimmed.txt v(clk) i(vvddc) i(vvddp)
+
+* untrimmed code
+alterparam code=4
+reset
+tran 5p 51n
+wrdata energy_untrimmed.txt v(clk) i(vvddc) i(vvddp)
+.endc
+.end

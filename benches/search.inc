@@ -1,0 +1,32 @@
+* ------------------------------------------------------------------------------
+* search.inc
+* Window trim search on the replica column
+* ------------------------------------------------------------------------------
+* Steps the code up from 0 with one short run of the two trim cycles each,
+* and takes the first code whose replica write of 0 passes, plus one step of
+* guard. A code past 7 means the search failed. The run keeps its mismatch
+* sample across alterparam and reset.
+
+.control
+set num_threads=1
+let trial = 0
+let trim_code = 8
+while trial lt 8
+  alterparam code=$&trial
+  reset
+  tran 50p 10.6n
+  meas tran search_pass find v(pass) at=10.5n
+  meas tran search_vdd find v(vdd) at=10.5n
+  if search_pass gt 0.5*search_vdd
+    let trim_code = trial + 1
+    break
+  end
+  let trial = trial + 1
+end
+let trim_failed = 0
+if trim_code gt 7
+  let trim_failed = 1
+end
+echo "trim_code = $&trim_code"
+echo "trim_failed = $&trim_failed"
+.endc

@@ -1,0 +1,38 @@
+HOYCS window testbench: residual and gap at window end
+* ------------------------------------------------------------------------------
+* window.sp
+* Residual and gap of column 0 at the trimmed and untrimmed code
+* ------------------------------------------------------------------------------
+
+.param code=4
+.include core_fixture.inc
+.include column_loads_estimated.inc
+.include stimulus/window.inc
+.save v(clk) v(pass) v(vdd) v(swg0) v(wbl0) v(wblb0) v(dwen)
+
+* ------------------------------------------------------------------------------
+* Search and measurement
+* ------------------------------------------------------------------------------
+* Column 0 flips from 1 to 0 beside the replica's write of 0. The search runs
+* with a coarse step, and the trimmed and untrimmed codes are then run again
+* with a 20 ps step for the residual and the gap.
+.include search.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let use = trim_code
+if trim_code gt 7
+  let use = 7
+end
+alterparam code=$&use
+reset
+tran 20p 10.6n
+wrdata window_trimmed.txt v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen)
+alterparam code=4
+reset
+tran 20p 10.6n
+wrdata window_untrimmed.txt v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen)
+.endc
+.end

@@ -1,0 +1,118 @@
+=====================
+HOYCS design review
+=====================
+
+1. Scope
+========
+
+The plan of the macro was reviewed against the specification before any circuit
+was drawn, by reading and by arithmetic, with each finding worked through a
+concrete failing case. The plan was then fixed, and the circuit follows the
+fixed plan. The table below keeps each finding, the fix that is in the circuit,
+and the testbench or run that covers it. The result column names the run that
+gave it. A result that is not yet available says so.
+
+2. Findings
+===========
+
+The findings are listed below in the order of the plan review. Severity is
+serious where the macro would miss a row of the specification, and minor where
+it would only narrow a margin or a datasheet figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the circuit
+     - Covered by, and result
+   * - DR-1
+     - The benches' CPU time summed to 211 CPU-minutes, and a fault aimed at a
+       sampled row reruns 150 window runs, so CI would not close in time.
+     - serious
+     - Each code is tried with one short run of two trim cycles under
+       alterparam and reset, the search stops at the first pass plus one, the
+       window testbench loads the generator with the other columns' measured
+       input capacitance, and the planted fault is aimed at the energy row,
+       which has no samples.
+     - The CPU time of each testbench and the wall time of CI, in the design
+       notes (section 4).
+   * - DR-2
+     - The flip saving has almost no margin: sharing saves only on the
+       bitline capacitance to ground, and the flip-only logic and the
+       generator's share cost 8 to 17 fJ.
+     - serious
+     - WBL and WBLB carry 27 fF of estimated wire to ground and 2.5 fF to each
+       other. The release and switch logic is built of minimum devices, and
+       the generator is loaded with real write columns in the energy
+       testbench.
+     - energy testbench, flip_saving at every corner. See the datasheet for
+       the figure and signoff/pending while it is unmet.
+   * - DR-3
+     - The switch cannot finish sharing at ss, 1.08 V and 0 C with plain
+       starved inverters: the switch is ten times slower there, logic only 1.5
+       times.
+     - serious
+     - The window stages are starved by legs biased like the switch at
+       mid-rail, the codes step geometrically, and the write ends self-timed.
+     - window testbench at all five corners with 30 samples, residual and
+       gap rows.
+   * - DR-4
+     - A single-ended comparator with a 15 mV offset sigma fails every code
+       in 13% of samples, or passes a 170 mV residual.
+     - serious
+     - The comparator's input pair is sized for a 3-sigma offset of 10 mV or
+       less, an idle copy matches its load on WBLB, and the codes step by
+       about 1.4 times.
+     - The window testbench prints the code found in every sample, and a
+       failed search as trim_failed.
+   * - DR-5
+     - The comparator decided while DWEN already moved the replica bitline.
+     - serious
+     - The comparator is clocked by the replica's own switch gate falling,
+       and the replica's driver enable waits for the comparator to resolve.
+     - Trim search of every trimmed testbench.
+   * - DR-6
+     - The write wordline outlived WA and D, so a second word could take the
+       data.
+     - serious
+     - WA, WE and D are held in latches that close with HOLD and reopen only
+       after the wordline has fallen.
+     - pattern testbench, whose inputs change 0.5 ns after their edge.
+   * - DR-7
+     - An XOR selected by the bitlines shorts D to its complement while both
+       bitlines sit high or at mid-rail.
+     - serious
+     - The XOR is selected by the latched data and passes the bitlines, and
+       the flip latch's input stage is cut off while it holds.
+     - energy testbench in both modes.
+   * - DR-8
+     - In conventional mode the precharge overlapped the falling wordline.
+     - serious
+     - The conventional precharge is gated by HOLD, which falls only after
+       the generator's delayed copy of DWEN.
+     - pattern testbench, conventional cycles.
+   * - DR-9
+     - IWEN falling before WEN could reopen the switch at write end.
+     - serious
+     - The switch gate is a three-input NOR of the release, IWEN and DWEN.
+     - window testbench, gap row (a negative gap is an overlap).
+   * - DR-10
+     - A planted switch fault of minimum width could not be caught.
+     - serious
+     - The planted circuit fault of this release swaps WBL and WBLB at the
+       XOR, aimed at nonflip_saving.
+     - The fault entry of signoff/hoycs.toml.
+   * - DR-11
+     - Q could not be held to the next read's completion.
+     - minor
+     - Q is valid from 0.7 ns after CLK falling to the next CLK falling, and
+       the output latch closes at CLK rising, before the precharge restarts.
+     - pattern testbench samples Q in that interval only.
+   * - DR-12
+     - Hold leakage depends on the pattern.
+     - minor
+     - The leakage testbench holds every cell opposite its bitlines.
+     - leakage testbench at ff (stretch row).
