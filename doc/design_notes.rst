@@ -125,7 +125,18 @@ pin and column), and the rest is the generator's own chain and drivers. With
 the column's own logic (section 2.3) this leaves the flip saving at 13.7% at tt
 (energy testbench). The non-flip saving is 70.1%.
 
-2.10 alterparam inside a loop
+2.10 Read data valid too late
+-----------------------------
+
+The first sign-off run of the pattern testbench (before this fix) read every
+word right at the end of its valid interval, at every corner, but Q was still
+high 0.7 ns after CLK falling: it settled 1.1 to 1.16 ns after the edge at tt.
+The read enable waited for the delayed clock (six long inverters) and two
+buffers. REN now follows CLK through three stages, and the RBL precharge is
+one wide NAND gate that stops three stages after CLK falling, ahead of the read
+wordline.
+
+2.11 alterparam inside a loop
 ----------------------------
 
 In an ngspice control loop, ``alterparam code = $&trial`` with spaces around

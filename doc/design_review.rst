@@ -48,8 +48,9 @@ it would only narrow a margin or a datasheet figure.
        other. The release and switch logic is built of minimum devices, and
        the generator is loaded with real write columns in the energy
        testbench.
-     - energy testbench, flip_saving at every corner. See the datasheet for
-       the figure and signoff/pending while it is unmet.
+     - energy testbench, flip_saving at every corner. It prints the column's
+       and the generator's share together, not each part. The row is unmet
+       (13.7% at tt) and stands in signoff/pending.
    * - DR-3
      - The switch cannot finish sharing at ss, 1.08 V and 0 C with plain
        starved inverters: the switch is ten times slower there, logic only 1.5
@@ -67,13 +68,17 @@ it would only narrow a margin or a datasheet figure.
        less, an idle copy matches its load on WBLB, and the codes step by
        about 1.4 times.
      - The window testbench prints the code found in every sample, and a
-       failed search as trim_failed.
+       failed search as trim_failed. The offset (3-sigma 10.4 mV over 30
+       seeds at tt) comes from a block run outside the project; no offset
+       testbench is in the project yet. The search fails at every code, see
+       the design notes, section 2.8.
    * - DR-5
      - The comparator decided while DWEN already moved the replica bitline.
      - serious
      - The comparator is clocked by the replica's own switch gate falling,
        and the replica's driver enable waits for the comparator to resolve.
-     - Trim search of every trimmed testbench.
+     - Trim search of every trimmed testbench. The move of the replica's WBL
+       between switch-off and the decision is not printed yet.
    * - DR-6
      - The write wordline outlived WA and D, so a second word could take the
        data.
@@ -87,7 +92,8 @@ it would only narrow a margin or a datasheet figure.
      - serious
      - The XOR is selected by the latched data and passes the bitlines, and
        the flip latch's input stage is cut off while it holds.
-     - energy testbench in both modes.
+     - energy testbench in both modes. The idle supply current in
+       conventional mode is not measured yet.
    * - DR-8
      - In conventional mode the precharge overlapped the falling wordline.
      - serious

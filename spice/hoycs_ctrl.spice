@@ -9,12 +9,12 @@
 * ------------------------------------------------------------------------------
 * Clock buffer
 * ------------------------------------------------------------------------------
-XMP1  ckb   CLK   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMN1  ckb   CLK   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMP1  ckb   CLK   VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMN1  ckb   CLK   VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * CK fans out to the RA latches, the edge pulse, the read phases and the
 * window generator, which closes the input latches with it
-XMP2  ck    ckb   VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMN2  ck    ckb   VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP2  ck    ckb   VDD   VDD  sg13_lv_pmos w=2.40u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+XMN2  ck    ckb   VSS   VSS  sg13_lv_nmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 * ------------------------------------------------------------------------------
 * Clock delay line
@@ -230,26 +230,21 @@ XMP94 n9    n8    VDD   VDD  sg13_lv_pmos w=0.30u l=0.26u ad=0.102p as=0.102p pd
 XMN94 n9    n8    VSS   VSS  sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP95 ckp   n9    VDD   VDD  sg13_lv_pmos w=0.30u l=0.26u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN95 ckp   n9    VSS   VSS  sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* PREB = NAND(ck, ckp): precharge stops at once when CLK falls
-XMP81 pre1  ck    VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMP82 pre1  ckp   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN81 pre1  ck    c5    VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN82 c5    ckp   VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMP83 pre2  pre1  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMN83 pre2  pre1  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* 16 precharge gates and their wire
-XMP84 PREB  pre2  VDD   VDD  sg13_lv_pmos w=2.00u l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u
-XMN84 PREB  pre2  VSS   VSS  sg13_lv_nmos w=1.00u l=0.13u ad=0.340p as=0.340p pd=2.68u ps=2.68u
-* REN = NOR(ck, ckd): the read wordline waits for the precharge to stop
-XMP85 ren1  ck    VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMP86 ren0  ckd   ren1  VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMN85 ren0  ck    VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN86 ren0  ckd   VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMP87 ren2  ren0  VDD   VDD  sg13_lv_pmos w=1.00u l=0.13u ad=0.340p as=0.340p pd=2.68u ps=2.68u
-XMN87 ren2  ren0  VSS   VSS  sg13_lv_nmos w=0.50u l=0.13u ad=0.170p as=0.170p pd=1.68u ps=1.68u
-* the decoder's enable pin is about 35 fF, and CLK to REN must stay near 75 ps at ss
-XMP88 REN   ren2  VDD   VDD  sg13_lv_pmos w=4.00u l=0.13u ad=1.360p as=1.360p pd=8.68u ps=8.68u
-XMN88 REN   ren2  VSS   VSS  sg13_lv_nmos w=2.00u l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u
+* PREB = NAND(ck, ckp), one wide gate driving the 16 precharge gates and their
+* wire, so the precharge stops three stages after CLK falling, ahead of the
+* read wordline
+XMP81 PREB  ck    VDD   VDD  sg13_lv_pmos w=2.00u l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u
+XMP82 PREB  ckp   VDD   VDD  sg13_lv_pmos w=2.00u l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u
+XMN81 PREB  ck    c5    VSS  sg13_lv_nmos w=2.00u l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u
+XMN82 c5    ckp   VSS   VSS  sg13_lv_nmos w=2.00u l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u
+* REN follows CLK through three stages only, because the read must be valid
+* 0.7 ns after CLK falling. The precharge stops one gate earlier than the
+* read decoder can raise a wordline.
+XMP85 ren1  ckb   VDD   VDD  sg13_lv_pmos w=1.00u l=0.13u ad=0.340p as=0.340p pd=2.68u ps=2.68u
+XMN85 ren1  ckb   VSS   VSS  sg13_lv_nmos w=0.50u l=0.13u ad=0.170p as=0.170p pd=1.68u ps=1.68u
+* the decoder's enable pin is about 35 fF
+XMP88 REN   ren1  VDD   VDD  sg13_lv_pmos w=4.00u l=0.13u ad=1.360p as=1.360p pd=8.68u ps=8.68u
+XMN88 REN   ren1  VSS   VSS  sg13_lv_nmos w=2.00u l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u
 * RLAT = not ck: output latches open while CLK is low
 XMP89 RLAT  ck    VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMN89 RLAT  ck    VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
