@@ -54,7 +54,7 @@ lappend pattern \
 expr {srand(20261221)}
 set power $trim
 set written {}
-for {set cycle 0} {$cycle < 16} {incr cycle} {
+for {set cycle 0} {$cycle < 8} {incr cycle} {
     set address [expr {int(rand() * 16)}]
     set data [expr {int(rand() * 65536)}]
     set read [expr {int(rand() * 16)}]

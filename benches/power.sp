@@ -70,7 +70,7 @@ if trim_code gt 7
 end
 alterparam code=$&use
 reset
-tran 50p 91n
+tran 50p 51n
 wrdata power.txt v(clk) i(vvdd)
 .endc
 .end

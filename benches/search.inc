@@ -14,7 +14,7 @@ let trim_code = 8
 while trial lt 8
   alterparam code=$&trial
   reset
-  tran 50p 10.6n
+  tran 100p 10.6n
   meas tran search_pass find v(pass) at=10.5n
   meas tran search_vdd find v(vdd) at=10.5n
   if search_pass gt 0.5*search_vdd

@@ -53,8 +53,9 @@ A scratch run of the control block and write column gave 70.5 fJ for one write
 with a 5 ps print step and 61.0 fJ with 25 ps, while edge times moved by 10 ps
 only. The energy testbench therefore runs with a 5 ps step. In the window
 testbench a 50 ps step moved the replica's bitline level at switch-off by 1 mV
-but the switch-off time by up to 60 ps, so the search runs with 50 ps and the
-two measured codes with 20 ps. The pattern and power testbenches use 50 ps.
+but the switch-off time by up to 60 ps, so the two measured codes run with
+20 ps. The search, which only reads PASS, runs with 100 ps, and the pattern
+and power testbenches with 50 ps.
 
 2.5 Input hold time too long
 ----------------------------
