@@ -99,23 +99,78 @@ the first passing code plus one.
 4. Timing
 =========
 
-The timing figures below are measured at the typical corner on the schematic.
+The timing figures below come from the schematic at tt, 1.2 V and 27 C, and name the run
+that gave them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 50 20 30
 
    * - Parameter
      - Value
      - Run
    * - Write input hold after CLK rising
-     - 0.5 ns (stimulus)
-     - pattern
-   * - Gap, switch off to DWEN
-     - see section 5
-     - window
+     - 0.5 ns
+     - pattern testbench, which changes the inputs then
+   * - Read data valid after CLK falling, tt
+     - within 0.7 ns (no bit error)
+     - sign-off run of commit a16d0d6, pattern
+   * - Read data valid after CLK falling, ss 1.08 V 0 C
+     - 0.96 to 1.06 ns
+     - same run, pattern waveforms at ss
+   * - Gap, switch off to DWEN, code 7
+     - 72 to 93 ps over 30 samples
+     - same run, window at tt
 
 5. Figures
 ==========
 
-Section 5 is filled from the runs named in each row.
+The figures of the specification's rows are listed below, from the sign-off run of commit
+0f51fd6 on the schematic. The trim search of that run failed at every code at tt, so the
+trimmed figures are for code 7 and the untrimmed ones for code 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 16 20
+
+   * - Row
+     - Value
+     - Limit
+     - State
+   * - Bit errors, tt
+     - 0
+     - 0
+     - met
+   * - Bit errors, every corner
+     - 183 at ss, 105 at sf, 0 elsewhere
+     - 0
+     - open
+   * - Non-flip saving
+     - 70.1% at tt, -92% at ss
+     - at least 60%
+     - open at ss
+   * - Flip saving
+     - 13.7% at tt
+     - at least 25%
+     - open
+   * - Flip saving, code 4
+     - 13.9% at tt
+     - at least 25%
+     - stretch
+   * - Hold leakage per bit, ff
+     - 1.95 nA
+     - 1 nA
+     - stretch
+
+   * - Residual at window end, tt
+     - 0.4 to 6 mV over 30 samples (code 7)
+     - at most 100 mV
+     - met at tt and ff, open at ss and sf
+   * - Gap, switch off to DWEN, tt
+     - 72 to 93 ps over 30 samples
+     - at least 30 ps
+     - met at tt and ff, open at ss and sf
+   * - Average power, tt
+     - 0.467 mW over seven random cycles
+     - at most 0.6 mW
+     - see section 2.11 of the design notes

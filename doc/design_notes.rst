@@ -137,7 +137,16 @@ buffers. REN now follows CLK through three stages, and the RBL precharge is
 one wide NAND gate that stops three stages after CLK falling, ahead of the read
 wordline.
 
-2.11 alterparam inside a loop
+2.11 Power window past the end of the run
+------------------------------------------
+
+In the sign-off run of commit a16d0d6 the power testbench's measurement asked
+for the supply energy up to 51.025 ns, one period after the last random
+cycle's edge at its mid-rail crossing, while the run stopped at 51.0 ns, and
+the measurement refused the window. The testbench now runs to 52 ns. Over the
+first seven random cycles of that run the macro drew 0.467 mW at tt.
+
+2.12 alterparam inside a loop
 ----------------------------
 
 In an ngspice control loop, ``alterparam code = $&trial`` with spaces around
@@ -183,3 +192,40 @@ a row or a margin.
      - The guard step cuts the residual about 2 times at tt but only 1.3
        times at ss, where the bitlines settle with a time constant of about
        1 ns, against the 3 times of the plan.
+
+4. CPU time
+===========
+
+The times below are the wall time of each single-threaded ngspice run (with its
+post-processing) in the whole sign-off run of commit a16d0d6 under `.ci/run`,
+taken from the start and end stamps of each run folder while eight runs shared
+the eight cores. The trim search failed in most runs, so each ran all eight
+codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Testbench
+     - Time a run
+     - Runs in a whole sign-off run
+   * - pattern
+     - 8 to 15 min
+     - 5 corners
+   * - energy
+     - 5 min
+     - 5 corners, and 5 more for the planted fault
+   * - window
+     - 0.5 to 1.7 min
+     - 30 samples at each of 5 corners
+   * - power
+     - 15 min
+     - tt only
+   * - leakage
+     - under 1 min
+     - ff only
+
+The whole run is dominated by the 150 window runs and by the power testbench,
+which the sign-off tool starts only after them. The whole `.ci/run` of commit
+a16d0d6 took 56 minutes of wall time on eight cores, above the 30 minutes
+aimed at.

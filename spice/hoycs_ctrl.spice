@@ -20,7 +20,7 @@ XMN2  ck    ckb   VSS   VSS  sg13_lv_nmos w=1.20u l=0.13u ad=0.408p as=0.408p pd
 * Clock delay line
 * ------------------------------------------------------------------------------
 * Six long-channel inverters give about 150 ps at ss. Taps: ckdn (five
-* stages, the width of the write-start pulse) and ckd (the read phases).
+* stages, the width of the write-start pulse) and ckd (the precharge delay).
 XMP3  n1    ck    VDD   VDD  sg13_lv_pmos w=0.30u l=0.26u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN3  n1    ck    VSS   VSS  sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP4  n2    n1    VDD   VDD  sg13_lv_pmos w=0.30u l=0.26u ad=0.102p as=0.102p pd=1.28u ps=1.28u

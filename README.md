@@ -34,20 +34,24 @@ Architecture", "CS Period Generator" and "Charge-Sharing Switch".
 
 ## Results
 
-The table below gives the figures of the first cut, all from the schematic (no block is drawn
-yet) with the kit's typical models at 1.2 V and 27 C unless stated. Each names the run that
-made it; the whole sign-off run over every corner is printed by CI, and what is not met is
-listed in `signoff/pending`.
+The table below gives the figures of the first cut. All come from the schematic, since no
+block is drawn yet, and from the sign-off run of commit a16d0d6 (`signoff run
+signoff/hoycs.toml`, five corners) unless the row says otherwise. What is not met is listed in
+`signoff/pending` with its reason.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Bit errors, 200 MHz pattern | see below | 0 | `signoff sim signoff/hoycs.toml pattern --corner tt` |
-| Non-flip write energy saving | see below | at least 60% | `signoff sim ... energy --corner tt` |
-| Flip write energy saving | see below | at least 25% | `signoff sim ... energy --corner tt` |
-| Residual at window end | see below | at most 100 mV | `signoff sim ... window --corner tt --samples 0` |
-| Gap, switch off to DWEN | see below | at least 30 ps | `signoff sim ... window --corner tt --samples 0` |
-| Average power, 200 MHz | see below | at most 0.6 mW | `signoff sim ... power --corner tt` |
-| Hold leakage per bit, ff 1.32 V 85 C | 1.95 nA | 1 nA (stretch) | `signoff sim ... leakage --corner ff` |
+| Bit errors, 200 MHz pattern, tt | 0 of 320 | 0 | sign-off run, pattern at tt |
+| Bit errors, other corners | 0 at ff and fs, 183 at ss, 105 at sf | 0 | sign-off run, pattern |
+| Non-flip write energy saving | 70.1% at tt, 69.7 to 70.1% at ff, sf, fs, -92% at ss | at least 60% | sign-off run, energy |
+| Flip write energy saving | 13.7% at tt, 11.5 to 14.0% at ff, sf, fs | at least 25% | sign-off run, energy |
+| Residual at window end, tt, 30 samples | 0.4 to 6 mV (code 7) | at most 100 mV | sign-off run, window at tt |
+| Gap, switch off to DWEN, tt, 30 samples | 72 to 93 ps | at least 30 ps | sign-off run, window at tt |
+| Average power, 200 MHz, tt | 0.467 mW | at most 0.6 mW | sign-off run, power waveform, first seven random cycles |
+| Hold leakage per bit, ff 1.32 V 85 C | 1.95 nA | 1 nA (stretch) | sign-off run, leakage at ff |
+
+The trim search fails at every code at tt and falls back to code 7 (see the design notes), so
+the window figures above are for code 7.
 
 ## Set-up and use
 
