@@ -219,7 +219,7 @@ codes.
      - 0.5 to 1.7 min
      - 30 samples at each of 5 corners
    * - power
-     - 15 min
+     - 11 min
      - tt only
    * - leakage
      - under 1 min
@@ -227,5 +227,5 @@ codes.
 
 The whole run is dominated by the 150 window runs and by the power testbench,
 which the sign-off tool starts only after them. The whole `.ci/run` of commit
-a16d0d6 took 56 minutes of wall time on eight cores, above the 30 minutes
+a16d0d6 took 55 minutes of wall time on eight cores, above the 30 minutes
 aimed at.
