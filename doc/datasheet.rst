@@ -171,6 +171,6 @@ trimmed figures are for code 7 and the untrimmed ones for code 4.
      - at least 30 ps
      - met at tt and ff, open at ss and sf
    * - Average power, tt
-     - 0.467 mW over seven random cycles
+     - 0.480 mW over eight random cycles (power testbench run alone on commit bebf483)
      - at most 0.6 mW
-     - see section 2.11 of the design notes
+     - met

@@ -47,7 +47,7 @@ signoff/hoycs.toml`, five corners) unless the row says otherwise. What is not me
 | Flip write energy saving | 13.7% at tt, 11.5 to 14.0% at ff, sf, fs | at least 25% | sign-off run, energy |
 | Residual at window end, tt, 30 samples | 0.4 to 6 mV (code 7) | at most 100 mV | sign-off run, window at tt |
 | Gap, switch off to DWEN, tt, 30 samples | 72 to 93 ps | at least 30 ps | sign-off run, window at tt |
-| Average power, 200 MHz, tt | 0.467 mW | at most 0.6 mW | sign-off run, power waveform, first seven random cycles |
+| Average power, 200 MHz, tt | 0.480 mW | at most 0.6 mW | `signoff sim signoff/hoycs.toml power --corner tt` on commit bebf483 |
 | Hold leakage per bit, ff 1.32 V 85 C | 1.95 nA | 1 nA (stretch) | sign-off run, leakage at ff |
 
 The trim search fails at every code at tt and falls back to code 7 (see the design notes), so
