@@ -53,7 +53,6 @@ lappend pattern \
 # ------------------------------------------------------------------------------
 expr {srand(20261221)}
 set power $trim
-set written {}
 for {set cycle 0} {$cycle < 8} {incr cycle} {
     set address [expr {int(rand() * 16)}]
     set data [expr {int(rand() * 65536)}]

@@ -45,9 +45,9 @@ it would only narrow a margin or a datasheet figure.
        generator's share cost 8 to 17 fJ.
      - serious
      - WBL and WBLB carry 27 fF of estimated wire to ground and 2.5 fF to each
-       other. The release and switch logic is built of minimum devices, and
-       the generator is loaded with real write columns in the energy
-       testbench.
+       other. The release and switch logic is built mostly of minimum
+       devices, and the generator is loaded with the other columns' input
+       capacitance, taken from one column at tt, in the energy testbench.
      - energy testbench, flip_saving at every corner. It prints the column's
        and the generator's share together, not each part. The row is unmet
        (13.7% at tt) and stands in signoff/pending.

@@ -9,6 +9,7 @@
 * ------------------------------------------------------------------------------
 * Clock buffer
 * ------------------------------------------------------------------------------
+* ckb drives the CK buffer and the REN buffer, the read's critical path
 XMP1  ckb   CLK   VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMN1  ckb   CLK   VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * CK fans out to the RA latches, the edge pulse, the read phases and the
