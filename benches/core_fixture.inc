@@ -16,6 +16,8 @@
 VVDD   VDD   0     pwl(0 0 0.5n {vdd})
 VVDDP  VDDP  0     pwl(0 0 0.5n {vdd})
 VVDDC  VDDC  0     pwl(0 0 0.5n {vdd})
+VVDDW  VDDW  0     pwl(0 0 0.5n {vdd})
+VVDDR  VDDR  0     pwl(0 0 0.5n {vdd})
 VTRIM0 TRIM0_src 0 {vdd*(code - 2*floor(code/2))}
 VTRIM1 TRIM1_src 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 VTRIM2 TRIM2_src 0 {vdd*floor(code/4)}
@@ -29,7 +31,7 @@ RVREF  VREF_src  VREF  1k
 * Control, window generator and column 0
 * ------------------------------------------------------------------------------
 XCTRL  CLK WE TRIM_EN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 HOLD HOLDB DWEN WDONE
-+ CK WACT WEN RWEN WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD 0 hoycs_ctrl
++ CK WACT WEN RWEN WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD VDDW 0 hoycs_ctrl
 XCORE  WACT CK TRIM0 TRIM1 TRIM2 IWEN DWEN HOLD HOLDB WDONE
 + D0 WEN CSEN WBL0 WBLB0 SWG0 VDDP VDDC 0 hoycs_core
 * The cells of column 0 load its bitlines but are not written here, so their
@@ -38,7 +40,7 @@ XCOL0  WBL0 WBLB0 RBL0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + VDD 0 hoycs_column
-XREP   RD RWEN IWEN DWEN HOLD HOLDB VREF PASS VDD 0 hoycs_replica
+XREP   RD RWEN TRIM_EN IWEN DWEN HOLD HOLDB VREF PASS VDDR 0 hoycs_replica
 
 * ------------------------------------------------------------------------------
 * Decoder and read-side loads of the control block

@@ -8,7 +8,7 @@ HOYCS energy testbench: write energy of column 0 in both modes
 .include core_fixture.inc
 .include column_loads_estimated.inc
 .include stimulus/energy.inc
-.save v(clk) v(pass) v(vdd) i(vvddc) i(vvddp)
+.save v(clk) v(pass) v(vdd) i(vvddc) i(vvddp) i(vvddw) i(vvddr)
 
 .include search.inc
 
@@ -24,13 +24,13 @@ if trim_code gt 7
 end
 alterparam code=$&use
 reset
-tran 5p 51n
-wrdata energy_trimmed.txt v(clk) i(vvddc) i(vvddp)
+tran 5p 61n
+wrdata energy_trimmed.txt v(clk) i(vvddc) i(vvddp) i(vvddw) i(vvddr)
 
 * untrimmed code
 alterparam code=4
 reset
-tran 5p 51n
-wrdata energy_untrimmed.txt v(clk) i(vvddc) i(vvddp)
+tran 5p 61n
+wrdata energy_untrimmed.txt v(clk) i(vvddc) i(vvddp) i(vvddw) i(vvddr)
 .endc
 .end

@@ -14,12 +14,23 @@ for {set bit 0} {$bit < 16} {incr bit} {
 }
 set core_pins {CLK WE WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 CSEN TRIM_EN RD D0}
 
-# Trim cycles that every trimmed testbench starts with: the replica writes 1
-# and then 0, and PASS is read at the end of the second cycle.
-set trim {
-    {we 0 ten 1 rd 1}
-    {ten 1 rd 0}
+# Every program starts with one cycle without a write after the supply ramp.
+# The macro has no reset, and a first write at the first edge was lost in
+# some mismatch samples at the slow corner because the input latches were
+# still closed from power-up.
+set powerup {
+    {we 0 ten 0}
 }
+
+# Trim cycles that every trimmed testbench starts with: the replica writes 1,
+# rests for a cycle and writes 0, and PASS is read early in the next cycle.
+# The rest keeps the write of 0 clear of the write of 1, which outlasts its
+# cycle at the slow corner with the longest codes.
+set trim [concat $powerup {
+    {we 0 ten 1 rd 1}
+    {ten 0}
+    {ten 1 rd 0}
+}]
 
 # ------------------------------------------------------------------------------
 # pattern: flip, non-flip, checkerboard, read-back and a mode change
@@ -82,10 +93,30 @@ lappend energy \
 # ------------------------------------------------------------------------------
 # Every code that the search tries then gives a flip of column 0 as well, at
 # the cost of one short run.
-set window {
+set window [concat $powerup {
     {we 1 ten 1 rd 1 wa 0 d 1}
+    {we 0 ten 0}
     {we 1 ten 1 rd 0 d 0}
-}
+}]
+
+# ------------------------------------------------------------------------------
+# trimwrite: replica decisions with CSEN high and low, and an unclocked write
+# ------------------------------------------------------------------------------
+# Each trim pair is followed by a cycle without a replica write, at whose end
+# PASS is read, and the last cycle only gives the edge that ends the one
+# before it. The third replica write of 0 finds the bitlines already at 0,
+# so its switch never opens and its comparator is never clocked.
+set trimwrite [concat $powerup {
+    {we 0 ten 1 rd 1}
+    {rd 0}
+    {ten 0}
+    {ten 1 rd 0}
+    {ten 0}
+    {csen 0 ten 1 rd 1}
+    {rd 0}
+    {ten 0}
+    {}
+}]
 
 # ------------------------------------------------------------------------------
 # Files
@@ -99,3 +130,4 @@ hoycs::stimulus::write_files $folder pattern $pattern $macro_pins 1
 hoycs::stimulus::write_files $folder power $power $macro_pins
 hoycs::stimulus::write_files $folder energy $energy $core_pins
 hoycs::stimulus::write_files $folder window $window $core_pins
+hoycs::stimulus::write_files $folder trimwrite $trimwrite $core_pins

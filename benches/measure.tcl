@@ -8,7 +8,7 @@ package provide hoycs::measure 1.0
 
 namespace eval hoycs::measure {
     namespace export read_waves column value_at cross integral energy \
-        residual gap bit_errors worst_of
+        residual gap bit_errors logic_level worst_of
 
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
@@ -347,6 +347,22 @@ proc hoycs::measure::bit_errors {waves q_names reads vdd} {
         }
     }
     return $errors
+}
+
+# 1 at or above 0.8 VDD, 0 at or below 0.2 VDD; a level in between is refused
+proc hoycs::measure::logic_level {value vdd} {
+    need_number "value" $value
+    need_number "vdd" $vdd
+    if {$vdd <= 0} {
+        error "vdd must be positive, got $vdd"
+    }
+    if {$value >= 0.8 * $vdd} {
+        return 1
+    }
+    if {$value <= 0.2 * $vdd} {
+        return 0
+    }
+    error "level $value is undecided at vdd $vdd"
 }
 
 proc hoycs::measure::worst_of {values mode} {

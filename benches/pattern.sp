@@ -71,7 +71,7 @@ if trim_code gt 7
 end
 alterparam code=$&use
 reset
-tran 50p 119n
+tran 50p 129n
 wrdata pattern.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

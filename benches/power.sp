@@ -70,7 +70,7 @@ if trim_code gt 7
 end
 alterparam code=$&use
 reset
-tran 50p 52n
+tran 50p 62n
 wrdata power.txt v(clk) i(vvdd)
 .endc
 .end

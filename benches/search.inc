@@ -2,7 +2,7 @@
 * search.inc
 * Window trim search on the replica column
 * ------------------------------------------------------------------------------
-* Steps the code up from 0 with one short run of the two trim cycles each,
+* Steps the code up from 0 with one short run of the three trim cycles each,
 * and takes the first code whose replica write of 0 passes, plus one step of
 * guard. A code past 7 means the search failed. The run keeps its mismatch
 * sample across alterparam and reset.
@@ -14,9 +14,9 @@ let trim_code = 8
 while trial lt 8
   alterparam code=$&trial
   reset
-  tran 100p 10.6n
-  meas tran search_pass find v(pass) at=10.5n
-  meas tran search_vdd find v(vdd) at=10.5n
+  tran 100p 22.6n
+  meas tran search_pass find v(pass) at=22.5n
+  meas tran search_vdd find v(vdd) at=22.5n
   if search_pass gt 0.5*search_vdd
     let trim_code = trial + 1
     break

@@ -110,10 +110,9 @@ Two causes were found in scratch runs of the window testbench at tt:
   current the output followed in time, but the decision margin was then only
   the 10 mV left by the common-mode shift.
 
-The comparator needs a differential input (the replica's WBL against its own
-WBLB plus an offset set by VREF) or an input stage with a much smaller and more
-linear capacitance. Until then the residual and gap rows are measured at code 7,
-the longest window, and trim_converges stays pending.
+The comparator was redesigned to compare the replica's WBL with its WBLB
+against a threshold taken from VREF (section 2.13), which takes the level at
+which the bitlines meet out of the decision.
 
 2.9 Window generator energy
 ---------------------------
@@ -153,6 +152,69 @@ In an ngspice control loop, ``alterparam code = $&trial`` with spaces around
 the equals sign left the value empty, and every code of the search ran with
 the old one. The search writes ``alterparam code=$&trial``.
 
+2.13 Differential comparator
+----------------------------
+
+The comparator now decides on WBL - WBLB against VREF - VDD/2, so the level
+at which the replica's bitlines meet no longer matters. It is a StrongARM
+with four inputs: WBL and a divider midpoint on one side, WBLB and VREF on the
+other. Three attempts led to the present circuit, each run as a scratch copy
+of the window testbench at tt with a fixed code.
+
+* PMOS inputs (2u/1u each) were chosen first for the kit's lower PMOS
+  threshold mismatch (2.2 mV um against 3.9 for NMOS). With inputs at
+  mid-rail neither output reached VDD/2 within 0.8 ns of the clock. At
+  VDD/2 a 4u/0.5u PMOS carries 19 uA at tt and 6 uA at ss, an NMOS 137 and
+  59 uA (operating points of one device).
+* NMOS inputs of 4u/1u, with the references fed through 10 kohm and 54 fF,
+  decided, but the kickback pulled every input down by 150 to 230 mV, most of
+  the overdrive. The reference pair, whose nodes recover through their
+  resistors, lost more of its difference than the bitline pair (43 to 23 mV
+  against 29 to 24 mV 200 ps into the decision), so the decision at a 14 mV
+  residual was close to a coin toss.
+* Both references are now sampled on capacitors that, with their input
+  device, match a bitline's 37 fF, and held from the start of the window. All
+  four inputs then float on equal capacitance at the decision, and the kick
+  scales the bitline difference and the threshold alike. The inputs are
+  3u/0.5u, which halves the kick. At tt and code 4 the comparator passes a
+  14 mV residual against a 46 mV threshold in 0.35 ns.
+
+The sampling switches are 3u transmission gates, 24 kohm at ss at mid-rail.
+With 0.3u gates the held VREF was still 40 mV high 7 ns after power-up at ss,
+so code 0 passed there.
+
+2.14 Threshold divider switched off inside a trim write
+-------------------------------------------------------
+
+The divider first ran only while the TRIM_EN pin was high. A tester changes
+TRIM_EN at CLK falling, or just after the hold time, while the write of 0 is
+still in progress, so the midpoint floated before it was sampled and moved by
+46 mV. The trim write testbench at tt read PASS low at code 7. The divider now
+runs while TRIM_EN or the latched replica write enable is high.
+
+2.15 Trim write of 0 lost behind the write of 1
+-----------------------------------------------
+
+At ss with mismatch the window testbench found no passing code in 17 of 30
+samples. With codes 6 and 7 the write of 1 ran about 6 ns past its CLK edge,
+so the write of 0 in the next cycle was never started and the column gave no
+figure. The trim sequence of every testbench now rests one cycle between the
+write of 1 and the write of 0. This only keeps the trim writes apart: a write
+still outlasts its 5 ns cycle at ss with the longest codes, against the
+write budget of 4.3 ns, and back-to-back writes at ss remain open (bit_errors
+in signoff/pending).
+
+2.16 First write lost after power-up
+------------------------------------
+
+With the rest cycle in place, 4 of 30 samples at ss still gave no figure.
+In each, column 0 came out of the supply ramp holding 0 and the first write,
+at the first CLK edge, never reached it, because the input latches were still
+closed from power-up. The macro has no reset, so every testbench now starts
+with one cycle without a write or trim write after the supply ramp. The
+power-up sequence of the datasheet, and the number of such cycles it needs,
+are still to be taken from a power-up testbench.
+
 3. Block findings not yet mended
 ================================
 
@@ -181,13 +243,20 @@ a row or a margin.
      - Q is valid 0.70 to 0.73 ns after CLK falling at ss with the real read
        wordline load, at the limit of the 0.7 ns budget.
    * - hoycs_sa
-     - Input offset sigma 3.47 mV over 30 seeds at tt, 3-sigma 10.4 mV against
-       the 10 mV budget. Kick on INP 6.5 mV at tt and 11.7 mV at ff, against
-       5 mV.
+     - The offset of the differential comparator is not simulated yet, as no
+       offset testbench is built. From the kit's NMOS threshold mismatch
+       (3.9 mV um), its four 1.5 um2 inputs give a sigma of about 6.4 mV and a
+       3-sigma offset of about 19 mV, against the 10 mV of the plan. This is
+       arithmetic only.
    * - hoycs_sa
-     - DWENR comes 1.2 to 1.3 ns after DWEN at ss, so in a trim write the
-       replica's driver restores its bitlines after WEN falls rather than
-       before. The replica writes no cell, so this costs no function.
+     - A decision pulls the replica's bitlines down by about 150 mV in common
+       (scratch window run at tt). The replica's driver waits for the
+       decision and then restores them, so no row is touched.
+   * - hoycs_pgen
+     - The trim range is off centre. Code 0 already passes at tt, ff and fs
+       (window testbench without mismatch), while ss needs codes 5 to 7 and
+       finds no passing code in several mismatch samples, so a guarded code
+       does not exist everywhere.
    * - hoycs_pgen
      - The guard step cuts the residual about 2 times at tt but only 1.3
        times at ss, where the bitlines settle with a time constant of about

@@ -64,14 +64,13 @@ it would only narrow a margin or a datasheet figure.
      - A single-ended comparator with a 15 mV offset sigma fails every code
        in 13% of samples, or passes a 170 mV residual.
      - serious
-     - The comparator's input pair is sized for a 3-sigma offset of 10 mV or
-       less, an idle copy matches its load on WBLB, and the codes step by
-       about 1.4 times.
+     - The comparator decides on WBL - WBLB against VREF - VDD/2, with both
+       references sampled on capacitors that match the bitlines (design
+       notes, section 2.13), and the codes step by about 1.4 times.
      - The window testbench prints the code found in every sample, and a
-       failed search as trim_failed. The offset (3-sigma 10.4 mV over 30
-       seeds at tt) comes from a block run outside the project; no offset
-       testbench is in the project yet. The search fails at every code, see
-       the design notes, section 2.8.
+       failed search as trim_failed. No offset testbench is built yet; the
+       3-sigma offset is about 19 mV by arithmetic from the kit's mismatch
+       figures, against 10 mV.
    * - DR-5
      - The comparator decided while DWEN already moved the replica bitline.
      - serious
@@ -122,3 +121,48 @@ it would only narrow a margin or a datasheet figure.
      - minor
      - The leakage testbench holds every cell opposite its bitlines.
      - leakage testbench at ff (stretch row).
+
+3. Second review
+================
+
+A second review of the plan, by reading alone, raised the three cases below.
+Each was run on the shortest testbench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the circuit
+     - Covered by, and result
+   * - SR-1
+     - PASS kept an old value when the comparator was not clocked, so a
+       search could accept an untested code. In conventional mode the
+       replica's switch would never pulse.
+     - serious
+     - PASS is cleared from the start of every replica write to its window
+       end. The comparator is armed only by the replica's own switch gate,
+       so a write whose switch never opened leaves PASS cleared. The
+       replica's CSEN is tied high, so a trim write shares whatever the CSEN
+       pin is.
+     - trimwrite testbench, own rows trim_pass_cleared and
+       trim_csen_independent at every corner.
+   * - SR-2
+     - trim_converges would pass if the search logic read PASS one cycle
+       early and fused too short a code.
+     - serious
+     - Not built yet: the trim-search logic is to read PASS only at the edge
+       that ends the write of 0, and its testbench is to compare its code
+       with the testbench's own search on the same replica.
+     - Listed in signoff/pending until the logic and its co-simulation are
+       built.
+   * - SR-3
+     - The flip saving left out the charge of WEN, which the control block
+       drives into every column, and the budget assumed no residual.
+     - serious
+     - The WEN driver runs from its own supply in the energy testbench, and a
+       sixteenth of it, with a sixteenth of the replica's supply, is added to
+       both modes.
+     - energy testbench, which prints each supply's share of every write.

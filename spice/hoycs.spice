@@ -13,7 +13,7 @@
 * Control and window generator
 * ------------------------------------------------------------------------------
 XCTRL  CLK WE TRIM_EN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 HOLD HOLDB DWEN WDONE
-+ CK WACT WEN RWEN WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD VSS hoycs_ctrl
++ CK WACT WEN RWEN WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD VDD VSS hoycs_ctrl
 XCORE  WACT CK TRIM0 TRIM1 TRIM2 IWEN DWEN HOLD HOLDB WDONE
 + D0 WEN CSEN WBL0 WBLB0 SWG0 VDD VDD VSS hoycs_core
 
@@ -76,7 +76,7 @@ XRC15  RBL15  PREB RLAT Q15  VDD VSS hoycs_rdcol
 * ------------------------------------------------------------------------------
 * Replica column
 * ------------------------------------------------------------------------------
-XREP   RD RWEN IWEN DWEN HOLD HOLDB VREF PASS VDD VSS hoycs_replica
+XREP   RD RWEN TRIM_EN IWEN DWEN HOLD HOLDB VREF PASS VDD VSS hoycs_replica
 
 * ------------------------------------------------------------------------------
 * Control wire loads

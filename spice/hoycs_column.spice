@@ -7,6 +7,7 @@
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + VDD VSS
++ params: cwire=13.5f
 
 * ------------------------------------------------------------------------
 * Cells, row 0 at the periphery end
@@ -35,10 +36,10 @@ XCELL15  WBL WBLB WWL15  RBL RWL15  VDD VSS hoycs_bitcell
 * share is 27 fF. WBL and WBLB couple weakly because supply and RBL tracks run
 * between them. RBL carries its 20 fF of wire on top of about 11 fF of
 * read-stack drains.
-CWBLNEAR   WBL   VSS   13.5f  ; WBL to ground, estimated wire load
-CWBLFAR    WBL   VSS   13.5f  ; WBL to ground, estimated wire load
-CWBLBNEAR  WBLB  VSS   13.5f  ; WBLB to ground, estimated wire load
-CWBLBFAR   WBLB  VSS   13.5f  ; WBLB to ground, estimated wire load
+CWBLNEAR   WBL   VSS   {cwire}  ; WBL to ground, estimated wire load
+CWBLFAR    WBL   VSS   {cwire}  ; WBL to ground, estimated wire load
+CWBLBNEAR  WBLB  VSS   {cwire}  ; WBLB to ground, estimated wire load
+CWBLBFAR   WBLB  VSS   {cwire}  ; WBLB to ground, estimated wire load
 CPAIRNEAR  WBL   WBLB  1.25f  ; WBL to WBLB, estimated wire load
 CPAIRFAR   WBL   WBLB  1.25f  ; WBL to WBLB, estimated wire load
 CRBLNEAR   RBL   VSS   10f    ; RBL to ground, estimated wire load

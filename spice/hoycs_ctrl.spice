@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt hoycs_ctrl CLK WE TEN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 HOLD HOLDB DWEN WDONE
-+ CK WACT WEN RWEN WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD VSS
++ CK WACT WEN RWEN WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD VDDW VSS
 
 * ------------------------------------------------------------------------------
 * Clock buffer
@@ -143,12 +143,14 @@ XMN50 a34   WAL3  VSS   VSS  sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd
 * ------------------------------------------------------------------------------
 * Write enables
 * ------------------------------------------------------------------------------
-* WEN = WACT and wel, buffered for 16 columns and their wire
-XMP52 wenb  WACT  VDD   VDD  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMP53 wenb  wel   VDD   VDD  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+* WEN = WACT and wel, buffered for 16 columns and their wire. It runs from its
+* own supply pin, so the energy testbench can charge a sixteenth of it to a
+* column in both modes.
+XMP52 wenb  WACT  VDDW  VDDW sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMP53 wenb  wel   VDDW  VDDW sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMN52 wenb  WACT  e1    VSS  sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMN53 e1    wel   VSS   VSS  sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMP54 WEN   wenb  VDD   VDD  sg13_lv_pmos w=2.00u l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u
+XMP54 WEN   wenb  VDDW  VDDW sg13_lv_pmos w=2.00u l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u
 XMN54 WEN   wenb  VSS   VSS  sg13_lv_nmos w=1.00u l=0.13u ad=0.340p as=0.340p pd=2.68u ps=2.68u
 * RWEN = WACT and tel, one replica column
 XMP55 rwenb WACT  VDD   VDD  sg13_lv_pmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u

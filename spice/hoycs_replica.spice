@@ -3,29 +3,31 @@
 * Replica column for the window trim
 * ------------------------------------------------------------------------------
 
-.subckt hoycs_replica RD RWEN IWEN DWEN HOLD HOLDB VREF PASS VDD VSS
+.subckt hoycs_replica RD RWEN TRIM_EN IWEN DWEN HOLD HOLDB VREF PASS VDD VSS
 
 * ------------------------------------------------------------------------------
 * Write column, always in sharing mode
 * ------------------------------------------------------------------------------
+* CSEN is tied high, so a trim write shares whatever the macro's CSEN pin is.
 XWR    RD RWEN VDD IWEN DWENR HOLD HOLDB RWBL RWBLB RSWG VDD VSS hoycs_wrcol
 
 * ------------------------------------------------------------------------------
 * Replica cells, wordlines off
 * ------------------------------------------------------------------------------
+* The comparator loads each bitline with 4.9 fF (charge of a 0 to VDD ramp at
+* tt, comparator armed and precharged), so each of the two wire loads of a
+* bitline is 2.45 fF short of a real column's and both share alike.
 XCOL   RWBL RWBLB VDD
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VDD VSS hoycs_column
++ VDD VSS hoycs_column cwire=11.05f
 
 * ------------------------------------------------------------------------------
-* Comparator and its matching load
+* Comparator
 * ------------------------------------------------------------------------------
-* The comparator is enabled by RWEN, the latched trim write, because TRIM_EN
-* itself may change 0.5 ns after CLK rising, long before the decision. A copy
-* clocked the same way gives RWBLB the same comparator load, and its outputs
-* are left open.
-XSA    RWBL VREF RSWG IWEN RWEN DWEN PASS DWENR VDD VSS hoycs_sa
-XSAX   RWBLB VREF RSWG IWEN RWEN DWEN PASSX DWENX VDD VSS hoycs_sa
+* Armed and cleared by RWEN, the latched trim write, because TRIM_EN itself
+* may change at CLK falling, before the decision at the slow corner. TRIM_EN
+* keeps only the threshold divider running through the trim procedure.
+XSA    RWBL RWBLB VREF RSWG IWEN RWEN TRIM_EN DWEN PASS DWENR VDD VSS hoycs_sa
 
 .ends hoycs_replica

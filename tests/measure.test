@@ -392,6 +392,34 @@ test measure-worst-2.3 {unknown mode fails} -body {
 } -returnCodes error -result {mode must be min or max, got "mean"}
 
 # ----------------------------------------------------------------------------
+# logic_level
+# ----------------------------------------------------------------------------
+
+test measure-level-1.1 {high and low at 1.2 V} -body {
+    list [logic_level 1.19 1.2] [logic_level 0.02 1.2]
+} -result {1 0}
+
+test measure-level-1.2 {the bands scale with the supply} -body {
+    list [logic_level 0.87 1.08] [logic_level 0.21 1.08] [logic_level 0.97 1.2]
+} -result {1 0 1}
+
+test measure-level-1.3 {a level just inside the undecided band is refused} -body {
+    logic_level 0.95 1.2
+} -returnCodes error -result {level 0.95 is undecided at vdd 1.2}
+
+test measure-level-2.1 {mid-rail is refused} -body {
+    logic_level 0.6 1.2
+} -returnCodes error -result {level 0.6 is undecided at vdd 1.2}
+
+test measure-level-2.2 {a garbled level fails} -body {
+    logic_level 1.2V 1.2
+} -returnCodes error -result {value is not a number: "1.2V"}
+
+test measure-level-2.3 {a zero supply fails} -body {
+    logic_level 0.0 0
+} -returnCodes error -result {vdd must be positive, got 0}
+
+# ----------------------------------------------------------------------------
 # Cleanup
 # ----------------------------------------------------------------------------
 

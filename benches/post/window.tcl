@@ -9,14 +9,14 @@ namespace import hoycs::measure::*
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
-# Column 0 flips from 1 to 0 in the second cycle, after CLK rising edge 2.
+# Column 0 flips from 1 to 0 in the fourth cycle, after CLK rising edge 4.
 foreach {suffix file} {"" window_trimmed.txt _untrimmed window_untrimmed.txt} {
     set waves [read_waves [file join $folder $file]]
     set time [column $waves time]
     set clock [column $waves v(clk)]
     set residuals {}
     set gaps {}
-    foreach edge {2} {
+    foreach edge {4} {
         set start [cross $time $clock [expr {$vdd / 2}] rise $edge]
         lappend residuals [residual $waves v(swg0) v(wbl0) v(wblb0) $vdd $start]
         lappend gaps [gap $waves v(swg0) v(dwen) $vdd $start]
