@@ -18,14 +18,7 @@ VVDDP  VDDP  0     pwl(0 0 0.5n {vdd})
 VVDDC  VDDC  0     pwl(0 0 0.5n {vdd})
 VVDDW  VDDW  0     pwl(0 0 0.5n {vdd})
 VVDDR  VDDR  0     pwl(0 0 0.5n {vdd})
-VTRIM0 TRIM0_src 0 {vdd*(code - 2*floor(code/2))}
-VTRIM1 TRIM1_src 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-VTRIM2 TRIM2_src 0 {vdd*floor(code/4)}
-VVREF  VREF_src  0 {vdd/2 + 0.04}
-RTRIM0 TRIM0_src TRIM0 500
-RTRIM1 TRIM1_src TRIM1 500
-RTRIM2 TRIM2_src TRIM2 500
-RVREF  VREF_src  VREF  1k
+.include trim_pins.inc
 
 * ------------------------------------------------------------------------------
 * Control, window generator and column 0

@@ -102,18 +102,18 @@ set window [concat $powerup {
 # ------------------------------------------------------------------------------
 # trimwrite: replica decisions with CSEN high and low, and an unclocked write
 # ------------------------------------------------------------------------------
-# Each trim pair is followed by a cycle without a replica write, at whose end
-# PASS is read, and the last cycle only gives the edge that ends the one
-# before it. The third replica write of 0 finds the bitlines already at 0,
-# so its switch never opens and its comparator is never clocked.
-set trimwrite [concat $powerup {
-    {we 0 ten 1 rd 1}
-    {rd 0}
+# Each trim sequence is followed by a cycle without a replica write, at whose
+# end PASS is read, and the last cycle only gives the edge that ends the one
+# before it. The replica write of 0 between the two sequences finds the
+# bitlines already at 0, so its switch never opens and its comparator is
+# never clocked.
+set trimwrite [concat $trim {
     {ten 0}
     {ten 1 rd 0}
     {ten 0}
     {csen 0 ten 1 rd 1}
-    {rd 0}
+    {ten 0}
+    {ten 1 rd 0}
     {ten 0}
     {}
 }]

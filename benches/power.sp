@@ -17,14 +17,7 @@ HOYCS power testbench: random writes and reads at 200 MHz
 * ------------------------------------------------------------------------------
 * The supply ramps up over 0.5 ns, from the trivial operating point at 0 V.
 VVDD   VDD   0     pwl(0 0 0.5n {vdd})
-VTRIM0 TRIM0_src 0 {vdd*(code - 2*floor(code/2))}
-VTRIM1 TRIM1_src 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-VTRIM2 TRIM2_src 0 {vdd*floor(code/4)}
-VVREF  VREF_src  0 {vdd/2 + 0.04}
-RTRIM0 TRIM0_src TRIM0 500
-RTRIM1 TRIM1_src TRIM1 500
-RTRIM2 TRIM2_src TRIM2 500
-RVREF  VREF_src  VREF  1k
+.include trim_pins.inc
 * output pin loads
 CQ0  Q0  0 10f
 CQ1  Q1  0 10f

@@ -15,7 +15,7 @@ HOYCS trim write testbench: PASS clearing and CSEN independence
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 50p 46.5n
+tran 50p 56.5n
 wrdata trimwrite.txt v(clk) v(pass) v(xrep.rswg)
 .endc
 .end

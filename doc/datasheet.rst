@@ -54,13 +54,15 @@ falling.
      - Window code (fused value, or the search during test); 4 when untrimmed
    * - TRIM_EN, RD
      - in
-     - Replica write enable and data, from the trim search
+     - Replica write enable and data, from the trim search; TRIM_EN also runs
+       the comparator's threshold divider
    * - VREF
      - in
-     - Trim reference, VDD/2 + 40 mV
+     - Trim reference; the threshold is VREF - VDD/2, 40 mV by default
    * - PASS
      - out
-     - Comparator decision, held until the next replica write
+     - Comparator decision, cleared at the start of every replica write and
+       valid from the decision to the next replica write
    * - VDD, VSS
      - supply
      - One supply
@@ -91,16 +93,33 @@ before the RBL precharge restarts.
 3.3 Trim
 --------
 
-The window is trimmed on a replica column that writes 1 and then 0 with TRIM_EN high and
-the array's wordlines off. The comparator, clocked by the replica's own switch gate falling,
-sets PASS when the replica's WBL is below VREF. The search steps the code up from 0 and takes
-the first passing code plus one.
+The window is trimmed on a replica column, a write column with 16 cells whose wordlines stay
+off, always in sharing mode whatever CSEN is. A write with TRIM_EN high writes RD to the
+replica and leaves the array's wordlines off. For each code the search writes 1, leaves one
+cycle without a replica write, writes 0 and reads PASS after the write of 0. It steps the
+code up from 0 and takes the first passing code plus one.
+
+The comparator is armed when the replica's switch opens and is clocked when it closes. It
+samples VREF and a divider midpoint at VDD/2 on capacitors matched to the bitlines at the
+start of the window, and sets PASS when WBL - WBLB is below VREF - VDD/2. PASS is cleared
+from the start of every replica write to its window end, so a write whose switch never
+opened, or whose comparator never decided, reads as a fail. The replica's driver stays
+released until the comparator has decided. The divider draws about 30 uA at 1.2 V while
+TRIM_EN or a replica write is active.
+
+3.4 Power-up
+------------
+
+The macro has no reset. After the supply ramp, at least one clock cycle with WE and TRIM_EN
+low must come before the first write, since the input latches can come out of the ramp
+closed. The testbenches use one such cycle. A power-up testbench that gives the settling
+time of the window generator's bias and the number of cycles needed at every corner is not
+built yet, so this sequence is provisional.
 
 4. Timing
 =========
 
-The timing figures below come from the schematic at tt, 1.2 V and 27 C, and name the run
-that gave them.
+The timing figures below come from the schematic and name the run that gave them.
 
 .. list-table::
    :header-rows: 1
@@ -118,18 +137,21 @@ that gave them.
    * - Read data valid after CLK falling, ss 1.08 V 0 C
      - 0.96 to 1.06 ns
      - same run, pattern waveforms at ss
-   * - Gap, switch off to DWEN, code 7
-     - 72 to 93 ps over 30 samples
-     - same run, window at tt
+   * - Comparator decision after the window closes, tt, code 4
+     - 0.35 ns
+     - scratch run of the window testbench (design notes, section 2.13)
+   * - DWEN falling after CLK rising, ss 1.08 V 0 C, code 7
+     - 6.5 to 6.9 ns, longer than the 5 ns cycle
+     - sign-off run of commit a632ae2, window waveforms of three samples at ss
 
 5. Figures
 ==========
 
-The figures of the specification's rows are listed below, from the sign-off run of commit
-0f51fd6 on the schematic. The trim search of that run failed at every code at tt, so the
-trimmed figures are for code 7 and the untrimmed ones for code 4.
+The figures of the specification's rows are listed below, from the sign-off run named in
+the heading of the table, on the schematic. Each trimmed figure is at the code that the
+testbench's search picked at that corner.
 
-.. list-table::
+.. list-table:: Sign-off run of commit a632ae2
    :header-rows: 1
    :widths: 34 30 16 20
 
@@ -142,35 +164,34 @@ trimmed figures are for code 7 and the untrimmed ones for code 4.
      - 0
      - met
    * - Bit errors, every corner
-     - 183 at ss, 105 at sf, 0 elsewhere
+     - 197 at ss, 119 at sf, 0 elsewhere
      - 0
      - open
    * - Non-flip saving
-     - 70.1% at tt, -92% at ss
+     - 67.2% at tt, -71.8% at ss
      - at least 60%
      - open at ss
    * - Flip saving
-     - 13.7% at tt
+     - 12.8% at tt, 12.9 to 13.3% at ff, sf and fs
      - at least 25%
      - open
    * - Flip saving, code 4
-     - 13.9% at tt
+     - 13.3% at tt
      - at least 25%
      - stretch
+   * - Residual at window end, mean + 3 sigma
+     - 74 mV at tt (29 samples), 92 mV at ss, 95 mV at sf
+     - at most 100 mV
+     - met
+   * - Gap, switch off to DWEN, mean - 3 sigma
+     - 49 ps at ff, 64 ps at tt (29 samples)
+     - at least 30 ps
+     - met
+   * - Average power, tt
+     - 0.477 mW over eight random cycles
+     - at most 0.6 mW
+     - met
    * - Hold leakage per bit, ff
      - 1.95 nA
      - 1 nA
      - stretch
-
-   * - Residual at window end, tt
-     - 0.4 to 6 mV over 30 samples (code 7)
-     - at most 100 mV
-     - met at tt and ff, open at ss and sf
-   * - Gap, switch off to DWEN, tt
-     - 72 to 93 ps over 30 samples
-     - at least 30 ps
-     - met at tt and ff, open at ss and sf
-   * - Average power, tt
-     - 0.480 mW over eight random cycles (power testbench run alone on commit bebf483)
-     - at most 0.6 mW
-     - met

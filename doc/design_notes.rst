@@ -215,6 +215,21 @@ with one cycle without a write or trim write after the supply ramp. The
 power-up sequence of the datasheet, and the number of such cycles it needs,
 are still to be taken from a power-up testbench.
 
+2.17 Time step too small during the supply ramp
+-----------------------------------------------
+
+In the sign-off run of commit a632ae2 one window run of 150 (tt, sample 20)
+stopped 0.33 ns into a search trial, during the supply ramp, with a time step
+too small on TRIM1, and a later run at sf (sample 29) stopped the same way on
+VREF. Both nodes were bench pins driven through 500 ohm or 1 kohm with only
+a few femtofarads of gate load, a time constant under a picosecond. The sf
+case was run again alone: a tighter reltol (1e-4) or trtol (1) cured it at
+1.5 to 2 times the CPU time, and so did 20 fF of pin and wire capacitance on
+every bench pin at no cost. The testbenches now give every pin that
+capacitance, and the trim and reference pins ramp with the supply. The cure
+was shown on that one case; such stops are chaotic in the mismatch sample
+and the code, and a run that still stops fails its row.
+
 3. Block findings not yet mended
 ================================
 
@@ -265,11 +280,11 @@ a row or a margin.
 4. CPU time
 ===========
 
-The times below are the wall time of each single-threaded ngspice run (with its
-post-processing) in the whole sign-off run of commit a16d0d6 under `.ci/run`,
-taken from the start and end stamps of each run folder while eight runs shared
-the eight cores. The trim search failed in most runs, so each ran all eight
-codes.
+The times below are the wall time of each single-threaded ngspice run, with
+its post-processing, in the whole sign-off run of commit a632ae2 (`signoff run
+signoff/hoycs.toml`), taken from the time stamps of each run folder while
+eight runs shared the eight cores. Its last ten minutes, the planted fault's
+reruns, shared the cores with a separate run of the window testbench.
 
 .. list-table::
    :header-rows: 1
@@ -279,22 +294,85 @@ codes.
      - Time a run
      - Runs in a whole sign-off run
    * - pattern
-     - 8 to 15 min
+     - 9.7 to 16.5 min (16.5 at ss)
      - 5 corners
    * - energy
-     - 5 min
+     - 4.7 to 6.2 min
      - 5 corners, and 5 more for the planted fault
    * - window
-     - 0.5 to 1.7 min
-     - 30 samples at each of 5 corners
+     - 0.8 to 1.2 min at tt, ff and fs, up to 2.3 at sf and 2.9 at ss
+     - 30 samples at each of 5 corners, 207 run-minutes in all
    * - power
-     - 11 min
+     - 6.3 min
      - tt only
+   * - trimwrite
+     - 0.5 min
+     - 5 corners
    * - leakage
      - under 1 min
      - ff only
 
-The whole run is dominated by the 150 window runs and by the power testbench,
-which the sign-off tool starts only after them. The whole `.ci/run` of commit
-a16d0d6 took 55 minutes of wall time on eight cores, above the 30 minutes
-aimed at.
+The runs add up to about 330 run-minutes, the fault's reruns included. The
+whole run took 53 minutes of wall time, of which 43 for the rows and 10 for
+the planted fault. The search now stops at the first passing code, so the
+window runs at tt, ff and fs take one or two trial runs, while ss still tries
+up to all eight codes.
+
+5. Energy ledger
+================
+
+The energy testbench prints the share of each supply in every write. The
+figures below are from the sign-off run of commit a632ae2 at tt, with the code
+that the search picked there (1), in fJ per column and write. The generator,
+WEN and replica columns are a sixteenth of their supplies' charge times VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 12 12 12 12
+
+   * - Write
+     - Column
+     - Generator
+     - WEN
+     - Replica
+     - Total
+     - Saving
+   * - Flip
+     - 78.4
+     - 30.8
+     - 4.5
+     - 1.2
+     - 114.8
+     - 12.8%
+   * - Non-flip
+     - 5.7
+     - 30.6
+     - 4.6
+     - 1.2
+     - 42.1
+     - 67.2%
+   * - Reference, flip
+     - 95.2
+     - 30.7
+     - 4.6
+     - 1.2
+     - 131.6
+     -
+   * - Reference, non-flip
+     - 91.7
+     - 30.7
+     - 4.6
+     - 1.2
+     - 128.2
+     -
+
+At ff, sf and fs the savings are 12.9 to 13.3% (flip) and 66.7 to 67.1%
+(non-flip). At ss the flip write at code 7 runs into the next cycle, so each
+cycle's window takes part of its neighbour's write and the printed shares are
+not those of one write. Against the first cut's ledger, WEN and the replica
+add 5.7 fJ to both modes, which moved the flip saving from 13.7% to 12.8% at
+tt. In the flip write the column draws 16.8 fJ less than in the reference,
+against about 27 fJ of bitline charge that sharing saves (half of C VDD
+squared for a 37 fF bitline), so about 10 fJ goes to the release, the switch
+and its driver. The supplies that serve every column add 36.5 fJ to each
+write in both modes, most of it the window generator.

@@ -51,9 +51,9 @@ XMP10  div1      TRIM_EN   VDD       VDD       sg13_lv_pmos w=0.3u  l=0.13u ad=0
 XMP11  divoff    RWEN      div1      VDD       sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u  ps=1.28u
 XMN12  divon     divoff    VSS       VSS       sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u  ps=0.98u
 XMP12  divon     divoff    VDD       VDD       sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMP13  divtop    divoff    VDD       VDD       sg13_lv_pmos w=4u    l=0.13u ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u   ; on-resistance difference over 4R moves the midpoint, here under 1 mV
+XMP13  divtop    divoff    VDD       VDD       sg13_lv_pmos w=4u    l=0.13u ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u   ; wide, since their on-resistance difference over 4R moves the midpoint
 XMN13  divbot    divon     VSS       VSS       sg13_lv_nmos w=2u    l=0.13u ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XRTOP  divtop    divmid    VSS       rppd      w=1u      l=77u     ; 20 kohm each, 27 uA in trim only, sheet mismatch needs the area
+XRTOP  divtop    divmid    VSS       rppd      w=1u      l=77u     ; 20 kohm each, 30 uA at tt in trim only, sheet mismatch needs the area
 XRBOT  divmid    divbot    VSS       rppd      w=1u      l=77u
 * VREF is brought in through the divider's own 10 kohm, so each switch sees the
 * same source and the charge it injects on opening lands alike on both sides
@@ -64,7 +64,7 @@ XMN14  track     armed     VSS       VSS       sg13_lv_nmos w=0.3u  l=0.13u ad=0
 XMP14  track     armed     VDD       VDD       sg13_lv_pmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u  ps=1.88u
 XMN15  trackb    track     VSS       VSS       sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u  ps=1.28u
 XMP15  trackb    track     VDD       VDD       sg13_lv_pmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u  ps=1.88u
-XMN16  midheld   track     divmid    VSS       sg13_lv_nmos w=3u    l=0.13u ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u   ; 24 kohm at ss and mid-rail, tracks in 1.3 ns
+XMN16  midheld   track     divmid    VSS       sg13_lv_nmos w=3u    l=0.13u ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u   ; about 24 kohm at ss and mid-rail, scaled from a 1 um switch
 XMP16  midheld   trackb    divmid    VDD       sg13_lv_pmos w=3u    l=0.13u ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u
 XMN17  refheld   track     refin     VSS       sg13_lv_nmos w=3u    l=0.13u ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u
 XMP17  refheld   trackb    refin     VDD       sg13_lv_pmos w=3u    l=0.13u ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u
@@ -74,8 +74,8 @@ XCREF  refheld   VSS       cap_cmim  w=4.6u    l=4.6u
 * ----------------------------------------------------------------------------
 * StrongARM
 * ----------------------------------------------------------------------------
-* NMOS inputs: at VDD/2 they carry ten times the current of PMOS ones, and the
-* PMOS version took over a nanosecond to decide at tt. Each side sums a
+* NMOS inputs: at VDD/2 they carry seven to ten times the current of PMOS ones,
+* and a PMOS version did not decide within 0.8 ns at tt. Each side sums a
 * bitline and a reference, so the pass side wins when INP - INM < VREF - VDD/2.
 * Between decisions the inputs' channels are off and load each bitline with
 * their depletion and overlap capacitance alone.

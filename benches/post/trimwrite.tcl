@@ -21,14 +21,14 @@ proc pass_before_edge {n} {
     return [logic_level [value_at $time $pass [expr {$edge - 100e-12}]] $vdd]
 }
 
-# Edges 5, 7 and 10 end the idle cycles after each decision.
-set high_mode [pass_before_edge 5]
-set unclocked [pass_before_edge 7]
-set low_mode [pass_before_edge 10]
+# Edges 6, 8 and 12 end the idle cycles after each decision.
+set high_mode [pass_before_edge 6]
+set unclocked [pass_before_edge 8]
+set low_mode [pass_before_edge 12]
 
 # The switch must stay shut in the write whose comparator is not clocked.
-set start [cross $time $clock [expr {$vdd / 2}] rise 5]
-set end [cross $time $clock [expr {$vdd / 2}] rise 7]
+set start [cross $time $clock [expr {$vdd / 2}] rise 6]
+set end [cross $time $clock [expr {$vdd / 2}] rise 8]
 set switch_opened [expr {![catch {
     cross $time [column $waves v(xrep.rswg)] [expr {$vdd / 2}] rise 1 $start
 } opened] && $opened < $end}]

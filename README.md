@@ -34,24 +34,27 @@ Architecture", "CS Period Generator" and "Charge-Sharing Switch".
 
 ## Results
 
-The table below gives the figures of the first cut. All come from the schematic, since no
-block is drawn yet, and from the sign-off run of commit a16d0d6 (`signoff run
-signoff/hoycs.toml`, five corners) unless the row says otherwise. What is not met is listed in
-`signoff/pending` with its reason.
+The table below gives the figures of the macro as it stands. All come from the schematic,
+since no block is drawn yet, and from the sign-off run named in the last column (`signoff
+run signoff/hoycs.toml`, five corners, 30 mismatch samples for the window rows). Each
+trimmed figure is at the code that the testbench's own search picked at that corner. What
+is not met is listed in `signoff/pending` with its reason.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Bit errors, 200 MHz pattern, tt | 0 of 320 | 0 | sign-off run, pattern at tt |
-| Bit errors, other corners | 0 at ff and fs, 183 at ss, 105 at sf | 0 | sign-off run, pattern |
-| Non-flip write energy saving | 70.1% at tt, 69.7 to 70.1% at ff, sf, fs, -92% at ss | at least 60% | sign-off run, energy |
-| Flip write energy saving | 13.7% at tt, 11.5 to 14.0% at ff, sf, fs | at least 25% | sign-off run, energy |
-| Residual at window end, tt, 30 samples | 0.4 to 6 mV (code 7) | at most 100 mV | sign-off run, window at tt |
-| Gap, switch off to DWEN, tt, 30 samples | 72 to 93 ps | at least 30 ps | sign-off run, window at tt |
-| Average power, 200 MHz, tt | 0.480 mW | at most 0.6 mW | `signoff sim signoff/hoycs.toml power --corner tt` on commit bebf483 |
-| Hold leakage per bit, ff 1.32 V 85 C | 1.95 nA | 1 nA (stretch) | sign-off run, leakage at ff |
+| Bit errors, 200 MHz pattern, tt | 0 of 320 | 0 | sign-off run of commit a632ae2, pattern at tt |
+| Bit errors, other corners | 0 at ff and fs, 197 at ss, 119 at sf | 0 | sign-off run of commit a632ae2, pattern |
+| Non-flip write energy saving | 67.2% at tt, 66.7 to 67.1% at ff, sf and fs, -71.8% at ss | at least 60% | sign-off run of commit a632ae2, energy |
+| Flip write energy saving | 12.8% at tt, 12.9 to 13.3% at ff, sf and fs (47% at ss, see `signoff/pending`) | at least 25% | sign-off run of commit a632ae2, energy |
+| Residual at window end, mean + 3 sigma, 30 samples | 74 mV at tt, 92 at ss, 2.3 at ff, 95 at sf, 14 at fs | at most 100 mV | sign-off run of commit a632ae2, window (29 samples at tt) |
+| Gap, switch off to DWEN, mean - 3 sigma, 30 samples | 64 ps at tt, 90 at ss, 49 at ff, 71 at sf, 62 at fs | at least 30 ps | sign-off run of commit a632ae2, window (29 samples at tt) |
+| Trim write: PASS cleared when unclocked, decision independent of CSEN | met at tt, ff, sf and fs | own rows | sign-off run of commit a632ae2, trimwrite |
+| Average power, 200 MHz, tt | 0.477 mW | at most 0.6 mW | sign-off run of commit a632ae2, power at tt |
+| Hold leakage per bit, ff 1.32 V 85 C | 1.95 nA | 1 nA (stretch) | sign-off run of commit a632ae2, leakage at ff |
 
-The trim search fails at every code at tt and falls back to code 7 (see the design notes), so
-the window figures above are for code 7.
+The trim comparator decides on WBL - WBLB against VREF - VDD/2, so its search now passes at
+a residual near 40 mV. The search picks code 1 or 2 at tt, ff and fs, 3 or 4 at sf and 5 to 7
+at ss, where it finds no passing code in some mismatch samples and falls back to code 7.
 
 ## Set-up and use
 
