@@ -5,7 +5,9 @@
 * Steps the code up from 0 with one short run of the three trim cycles each,
 * and takes the first code whose replica write of 0 passes, plus one step of
 * guard. A code past 7 means the search failed. The run keeps its mismatch
-* sample across alterparam and reset.
+* sample across alterparam and reset. The 20 ps step also caps the simulator's
+* own step: with 100 ps the supply ramp was crossed in steps too long, and
+* search trials in three mismatch runs stopped with a time step too small.
 
 .control
 set num_threads=1
@@ -14,7 +16,7 @@ let trim_code = 8
 while trial lt 8
   alterparam code=$&trial
   reset
-  tran 100p 22.6n
+  tran 20p 22.6n
   meas tran search_pass find v(pass) at=22.5n
   meas tran search_vdd find v(vdd) at=22.5n
   if search_pass gt 0.5*search_vdd

@@ -146,9 +146,7 @@ namespace eval hoycs::stimulus {
         return $changes
     }
 
-    # 500 ohm of driver and 20 fF of pin and wire. Without the capacitance a
-    # pin node's time constant is under a picosecond, and two mismatch runs
-    # stopped on it during the supply ramp with a time step too small.
+    # 500 ohm of driver and 20 fF of pin and wire
     proc source {pin changes} {
         set points [pwl $changes]
         set lines [list "V$pin  ${pin}_src 0 pwl("]

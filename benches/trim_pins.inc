@@ -3,9 +3,8 @@
 * Trim code and reference pins, through their source resistance
 * ------------------------------------------------------------------------------
 
-* They ramp with the supply and carry 20 fF of pin and wire, as the stimulus
-* pins do, since a run stopped with a time step too small on TRIM1 with
-* neither.
+* They ramp with the supply, so that no pin sits above it during the ramp,
+* and carry 20 fF of pin and wire, as the stimulus pins do.
 VTRIM0 TRIM0_src 0 pwl(0 0 0.5n {vdd*(code - 2*floor(code/2))})
 VTRIM1 TRIM1_src 0 pwl(0 0 0.5n {vdd*(floor(code/2) - 2*floor(code/4))})
 VTRIM2 TRIM2_src 0 pwl(0 0 0.5n {vdd*floor(code/4)})

@@ -151,7 +151,7 @@ The figures of the specification's rows are listed below, from the sign-off run 
 the heading of the table, on the schematic. Each trimmed figure is at the code that the
 testbench's search picked at that corner.
 
-.. list-table:: Sign-off run of commit a632ae2
+.. list-table:: Sign-off run of commit 67846cb
    :header-rows: 1
    :widths: 34 30 16 20
 
@@ -164,15 +164,15 @@ testbench's search picked at that corner.
      - 0
      - met
    * - Bit errors, every corner
-     - 197 at ss, 119 at sf, 0 elsewhere
+     - 197 at ss, 137 at sf, 0 elsewhere
      - 0
      - open
    * - Non-flip saving
-     - 67.2% at tt, -71.8% at ss
+     - 67.3% at tt, -72.6% at ss
      - at least 60%
      - open at ss
    * - Flip saving
-     - 12.8% at tt, 12.9 to 13.3% at ff, sf and fs
+     - 12.9% at tt, 12.9 to 13.3% at ff, sf and fs
      - at least 25%
      - open
    * - Flip saving, code 4
@@ -180,15 +180,15 @@ testbench's search picked at that corner.
      - at least 25%
      - stretch
    * - Residual at window end, mean + 3 sigma
-     - 74 mV at tt (29 samples), 92 mV at ss, 95 mV at sf
+     - 77 mV at tt, 92 mV at ss, 91 mV at sf
      - at most 100 mV
-     - met
+     - met (fs over 29 samples)
    * - Gap, switch off to DWEN, mean - 3 sigma
-     - 49 ps at ff, 64 ps at tt (29 samples)
+     - 49 ps at ff, 64 ps at tt
      - at least 30 ps
-     - met
+     - met (fs over 29 samples)
    * - Average power, tt
-     - 0.477 mW over eight random cycles
+     - 0.476 mW over eight random cycles
      - at most 0.6 mW
      - met
    * - Hold leakage per bit, ff

@@ -54,8 +54,8 @@ with a 5 ps print step and 61.0 fJ with 25 ps, while edge times moved by 10 ps
 only. The energy testbench therefore runs with a 5 ps step. In the window
 testbench a 50 ps step moved the replica's bitline level at switch-off by 1 mV
 but the switch-off time by up to 60 ps, so the two measured codes run with
-20 ps. The search, which only reads PASS, runs with 100 ps, and the pattern
-and power testbenches with 50 ps.
+20 ps. The search, which only reads PASS, first ran with 100 ps and now runs
+with 20 ps (section 2.17), and the pattern and power testbenches with 50 ps.
 
 2.5 Input hold time too long
 ----------------------------
@@ -218,17 +218,20 @@ are still to be taken from a power-up testbench.
 2.17 Time step too small during the supply ramp
 -----------------------------------------------
 
-In the sign-off run of commit a632ae2 one window run of 150 (tt, sample 20)
-stopped 0.33 ns into a search trial, during the supply ramp, with a time step
-too small on TRIM1, and a later run at sf (sample 29) stopped the same way on
-VREF. Both nodes were bench pins driven through 500 ohm or 1 kohm with only
-a few femtofarads of gate load, a time constant under a picosecond. The sf
-case was run again alone: a tighter reltol (1e-4) or trtol (1) cured it at
-1.5 to 2 times the CPU time, and so did 20 fF of pin and wire capacitance on
-every bench pin at no cost. The testbenches now give every pin that
-capacitance, and the trim and reference pins ramp with the supply. The cure
-was shown on that one case; such stops are chaotic in the mismatch sample
-and the code, and a run that still stops fails its row.
+Search trials in three mismatch runs stopped 0.3 to 0.4 ns into the run,
+during the supply ramp, with a time step too small: the sign-off run of commit
+a632ae2 at tt (sample 20, on TRIM1), a window run at sf (sample 29, on VREF)
+and the sign-off run of commit 67846cb at fs (sample 12, on TRIM0). The sf and
+fs cases were run again alone. A tighter reltol (1e-4) or trtol (1) cured the
+sf case at 1.5 to 2 times the CPU time, and so did 20 fF of pin and wire
+capacitance on the bench pins, which the testbenches now carry, but the fs
+case stopped with it too. The fs case ran only when the same trial was cut
+to 1 ns, or was given a largest internal step of 50 ps or less: ngspice
+limits its step to the print step, 100 ps in the search, which let it cross
+the 0.5 ns ramp in a few long steps while the latches resolve. The search now
+runs with a 20 ps step, as the measured runs of the window testbench always
+did, at about 30% more CPU time a trial (fs, code 3). Such stops depend on
+the mismatch sample and the code, and a run that still stops fails its row.
 
 3. Block findings not yet mended
 ================================

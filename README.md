@@ -42,19 +42,24 @@ is not met is listed in `signoff/pending` with its reason.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Bit errors, 200 MHz pattern, tt | 0 of 320 | 0 | sign-off run of commit a632ae2, pattern at tt |
-| Bit errors, other corners | 0 at ff and fs, 197 at ss, 119 at sf | 0 | sign-off run of commit a632ae2, pattern |
-| Non-flip write energy saving | 67.2% at tt, 66.7 to 67.1% at ff, sf and fs, -71.8% at ss | at least 60% | sign-off run of commit a632ae2, energy |
-| Flip write energy saving | 12.8% at tt, 12.9 to 13.3% at ff, sf and fs (47% at ss, see `signoff/pending`) | at least 25% | sign-off run of commit a632ae2, energy |
-| Residual at window end, mean + 3 sigma, 30 samples | 74 mV at tt, 92 at ss, 2.3 at ff, 95 at sf, 14 at fs | at most 100 mV | sign-off run of commit a632ae2, window (29 samples at tt) |
-| Gap, switch off to DWEN, mean - 3 sigma, 30 samples | 64 ps at tt, 90 at ss, 49 at ff, 71 at sf, 62 at fs | at least 30 ps | sign-off run of commit a632ae2, window (29 samples at tt) |
-| Trim write: PASS cleared when unclocked, decision independent of CSEN | met at tt, ff, sf and fs | own rows | sign-off run of commit a632ae2, trimwrite |
-| Average power, 200 MHz, tt | 0.477 mW | at most 0.6 mW | sign-off run of commit a632ae2, power at tt |
-| Hold leakage per bit, ff 1.32 V 85 C | 1.95 nA | 1 nA (stretch) | sign-off run of commit a632ae2, leakage at ff |
+| Bit errors, 200 MHz pattern, tt | 0 of 320 | 0 | sign-off run of commit 67846cb, pattern at tt |
+| Bit errors, other corners | 0 at ff and fs, 197 at ss, 137 at sf | 0 | sign-off run of commit 67846cb, pattern |
+| Non-flip write energy saving | 67.3% at tt, 66.7 to 67.1% at ff, sf and fs, -72.6% at ss | at least 60% | sign-off run of commit 67846cb, energy |
+| Flip write energy saving | 12.9% at tt, 12.9 to 13.3% at ff, sf and fs (47% at ss, see `signoff/pending`) | at least 25% | sign-off run of commit 67846cb, energy |
+| Residual at window end, mean + 3 sigma, 30 samples | 77 mV at tt, 92 at ss, 2.3 at ff, 91 at sf, 14 at fs (29 samples) | at most 100 mV | sign-off run of commit 67846cb, window |
+| Gap, switch off to DWEN, mean - 3 sigma, 30 samples | 64 ps at tt, 90 at ss, 49 at ff, 71 at sf, 62 at fs (29 samples) | at least 30 ps | sign-off run of commit 67846cb, window |
+| Trim write: PASS cleared when unclocked, decision independent of CSEN | met at every corner | own rows | sign-off run of commit 67846cb, trimwrite |
+| Average power, 200 MHz, tt | 0.476 mW | at most 0.6 mW | sign-off run of commit 67846cb, power at tt |
+| Hold leakage per bit, ff 1.32 V 85 C | 1.95 nA | 1 nA (stretch) | sign-off run of commit 67846cb, leakage at ff |
+
+One window run at fs (sample 12) of that run stopped in the supply ramp with a time step too
+small, so the fs figures are over 29 samples; the search step was then shortened (design
+notes, section 2.17).
 
 The trim comparator decides on WBL - WBLB against VREF - VDD/2, so its search now passes at
-a residual near 40 mV. The search picks code 1 or 2 at tt, ff and fs, 3 or 4 at sf and 5 to 7
-at ss, where it finds no passing code in some mismatch samples and falls back to code 7.
+a residual near 40 mV. In that run it picked codes 1 to 6 at tt, 1 or 2 at ff and fs, 2 to 6
+at sf and 5 to 7 at ss, where it found no passing code in 5 of 30 samples and fell back to
+code 7.
 
 ## Set-up and use
 
