@@ -16,9 +16,9 @@ let trim_code = 8
 while trial lt 8
   alterparam code=$&trial
   reset
-  tran 20p 22.6n
-  meas tran search_pass find v(pass) at=22.5n
-  meas tran search_vdd find v(vdd) at=22.5n
+  tran 20p 25.6n
+  meas tran search_pass find v(pass) at=25.5n
+  meas tran search_vdd find v(vdd) at=25.5n
   if search_pass gt 0.5*search_vdd
     let trim_code = trial + 1
     break

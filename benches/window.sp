@@ -28,11 +28,11 @@ if trim_code gt 7
 end
 alterparam code=$&use
 reset
-tran 20p 22.6n
+tran 20p 25.6n
 wrdata window_trimmed.txt v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen)
 alterparam code=4
 reset
-tran 20p 22.6n
+tran 20p 25.6n
 wrdata window_untrimmed.txt v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen)
 .endc
 .end

@@ -233,6 +233,16 @@ runs with a 20 ps step, as the measured runs of the window testbench always
 did, at about 30% more CPU time a trial (fs, code 3). Such stops depend on
 the mismatch sample and the code, and a run that still stops fails its row.
 
+2.18 Window longer than the run at ss
+-------------------------------------
+
+In the sign-off run of commit a17fa35 one ss sample (23) found no passing
+code, and at code 7 its switch stayed open for 5.0 ns, from 1.6 ns after the
+CLK edge of the write of 0 to past the end of the 22.6 ns run, so the sample
+gave no figure. The search and the window testbench now run to 25.6 ns. The
+window at code 7 in that sample is 1.7 times the nominal one at ss, which
+belongs to the trim range that is still open (section 3).
+
 3. Block findings not yet mended
 ================================
 
