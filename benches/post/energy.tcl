@@ -49,8 +49,9 @@ foreach {suffix file} {"" energy_trimmed.txt _untrimmed energy_untrimmed.txt} {
         foreach {name value} $shares {
             puts [format "%s_%s%s_fj = %.4g" $write $name $suffix [expr {1e15 * $value}]]
         }
-        dict set energies $write [total $shares]
-        puts [format "%s_energy%s_fj = %.4g" $write $suffix [expr {1e15 * [total $shares]}]]
+        set energy [total $shares]
+        dict set energies $write $energy
+        puts [format "%s_energy%s_fj = %.4g" $write $suffix [expr {1e15 * $energy}]]
     }
     dict with energies {
         puts [format "flip_saving%s_pct = %.4g" $suffix [expr {100 * (1 - $flip / $reference_flip)}]]
