@@ -24,7 +24,7 @@ VVDDR  VDDR  0     pwl(0 0 0.5n {vdd})
 * Control, window generator and column 0
 * ------------------------------------------------------------------------------
 XCTRL  CLK WE TRIM_EN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 HOLD HOLDB DWEN WDONE
-+ CK WACT WEN RWEN WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD VDDW 0 hoycs_ctrl
++ CK WACT WEN RWEN RACT WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD VDDW 0 hoycs_ctrl
 XCORE  WACT CK TRIM0 TRIM1 TRIM2 IWEN DWEN HOLD HOLDB WDONE
 + D0 WEN CSEN WBL0 WBLB0 SWG0 VDDP VDDC 0 hoycs_core
 * The cells of column 0 load its bitlines but are not written here, so their
@@ -33,7 +33,7 @@ XCOL0  WBL0 WBLB0 RBL0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + VDD 0 hoycs_column
-XREP   RD RWEN TRIM_EN IWEN DWEN HOLD HOLDB VREF PASS VDDR 0 hoycs_replica
+XREP   RD RWEN RACT TRIM_EN IWEN DWEN VREF PASS VDDR 0 hoycs_replica
 
 * ------------------------------------------------------------------------------
 * Decoder and read-side loads of the control block
@@ -59,5 +59,5 @@ RRBL0   RBL0  VDD 10k
 * ------------------------------------------------------------------------------
 * The leg bias divider carries only a subthreshold current, so from the 0 V
 * start its decoupling would take tens of nanoseconds to charge. The testbench
-* starts it at its settled value, 0.6 VDD, as after power-up.
-.ic v(xcore.xpgen.vbn)={0.6*vdd}
+* starts it at its settled value, 5/9 VDD, as after power-up.
+.ic v(xcore.xpgen.vbn)={5*vdd/9}

@@ -119,6 +119,20 @@ set trimwrite [concat $trim {
 }]
 
 # ------------------------------------------------------------------------------
+# tracking: column 0 written 1, then flipped to 0
+# ------------------------------------------------------------------------------
+# The first write sets the bitlines whatever their power-up state, so the
+# second one is a flip at every corner. D changes only after a cycle without
+# a write, because the column's data latch closes with WEN, which at ss comes
+# later than the stimulus holds D. The last cycle holds no write.
+set tracking [concat $powerup {
+    {we 1 d 1}
+    {we 0}
+    {we 1 d 0}
+    {we 0}
+}]
+
+# ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
 # An argument names another folder, which the tests use to compare.
@@ -131,3 +145,4 @@ hoycs::stimulus::write_files $folder power $power $macro_pins
 hoycs::stimulus::write_files $folder energy $energy $core_pins
 hoycs::stimulus::write_files $folder window $window $core_pins
 hoycs::stimulus::write_files $folder trimwrite $trimwrite $core_pins
+hoycs::stimulus::write_files $folder tracking $tracking $core_pins

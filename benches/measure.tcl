@@ -377,3 +377,105 @@ proc hoycs::measure::worst_of {values mode} {
     }
     return [tcl::mathfunc::$mode {*}$values]
 }
+
+# ----------------------------------------------------------------------------
+# Comparator decisions
+# ----------------------------------------------------------------------------
+
+namespace eval hoycs::measure {
+    namespace export decision_change decision_time input_kick
+}
+
+# Halfway between the last fail (0) and the first pass (1) of a ramp whose
+# input difference falls at every step. Decisions that never change, change
+# more than once or go from pass to fail give no figure.
+proc hoycs::measure::decision_change {differences decisions} {
+    set count [llength $differences]
+    if {$count < 2} {
+        error "need at least 2 decisions, got $count"
+    }
+    if {[llength $decisions] != $count} {
+        error "differences and decisions differ in length\
+            ($count and [llength $decisions])"
+    }
+    foreach difference $differences {
+        need_number "input difference" $difference
+    }
+    foreach decision $decisions {
+        if {$decision ni {0 1}} {
+            error "decision must be 0 or 1, got \"$decision\""
+        }
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $differences $i] >= [lindex $differences $i-1]} {
+            error "input difference does not fall at step $i"
+        }
+    }
+
+    set changes {}
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $decisions $i] != [lindex $decisions $i-1]} {
+            lappend changes $i
+        }
+    }
+    if {[llength $changes] == 0} {
+        error "decisions never change (all [lindex $decisions 0])"
+    }
+    if {[llength $changes] > 1} {
+        error "decisions change [llength $changes] times, at steps [join $changes {, }]"
+    }
+    set i [lindex $changes 0]
+    if {[lindex $decisions $i] != 1} {
+        error "decisions go from pass to fail at step $i"
+    }
+    return [expr {0.5 * ([lindex $differences $i-1] + [lindex $differences $i])}]
+}
+
+# First rising crossing of any detector between the clock and the end time,
+# or an empty string when none rises, so that the caller counts the cycle
+proc hoycs::measure::decision_time {times detectors level clock end} {
+    need_number "level" $level
+    need_inside $times $clock "clock time"
+    need_inside $times $end "end time"
+    if {$clock >= $end} {
+        error "decision search needs clock < end, got $clock and $end"
+    }
+    if {[llength $detectors] == 0} {
+        error "no detectors"
+    }
+    set first ""
+    foreach values $detectors {
+        need_pair $times $values
+        if {[catch {cross $times $values $level rise 1 $clock} t]} {
+            if {![string match "rise crossing*not found*" $t]} {
+                error $t
+            }
+            continue
+        }
+        if {$t <= $end && ($first eq "" || $t < $first)} {
+            set first $t
+        }
+    }
+    return $first
+}
+
+# Largest move of any input between the clock and the decision
+proc hoycs::measure::input_kick {times inputs clock decision} {
+    need_inside $times $clock "clock time"
+    need_inside $times $decision "decision time"
+    if {$clock > $decision} {
+        error "clock $clock is after decision $decision"
+    }
+    if {[llength $inputs] == 0} {
+        error "no inputs"
+    }
+    set largest 0.0
+    foreach values $inputs {
+        set move [expr {abs([value_at $times $values $decision]
+            - [value_at $times $values $clock])}]
+        if {$move > $largest} {
+            set largest $move
+        }
+    }
+    return $largest
+}

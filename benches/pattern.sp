@@ -49,8 +49,8 @@ XHOYCS CLK WE WA0 WA1 WA2 WA3
 .save v(clk) v(pass) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
-* The leg bias starts at its settled value, 0.6 VDD, as after power-up.
-.ic v(xhoycs.xcore.xpgen.vbn)={0.6*vdd}
+* The leg bias starts at its settled value, 5/9 VDD, as after power-up.
+.ic v(xhoycs.xcore.xpgen.vbn)={5*vdd/9}
 
 .include search.inc
 

@@ -48,8 +48,8 @@ XHOYCS CLK WE WA0 WA1 WA2 WA3
 
 .save v(clk) v(pass) v(vdd) i(vvdd)
 
-* The leg bias starts at its settled value, 0.6 VDD, as after power-up.
-.ic v(xhoycs.xcore.xpgen.vbn)={0.6*vdd}
+* The leg bias starts at its settled value, 5/9 VDD, as after power-up.
+.ic v(xhoycs.xcore.xpgen.vbn)={5*vdd/9}
 
 .include search.inc
 

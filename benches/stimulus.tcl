@@ -18,7 +18,7 @@ namespace eval hoycs::stimulus {
         fall        3.5e-9 \
         hold        0.5e-9 \
         edge        50e-12 \
-        q_valid     0.7e-9 \
+        q_valid     1.2e-9 \
         q_margin    50e-12]
 
     proc timing {name} {

@@ -44,7 +44,7 @@ falling.
      - Read address, read every cycle
    * - Q[15:0]
      - out
-     - Read data, valid from 0.7 ns after CLK falling to the next falling edge
+     - Read data, valid from 1.2 ns after CLK falling to the next falling edge
    * - CSEN
      - in
      - 1 for charge sharing, 0 for the conventional mode; changed only after a cycle
@@ -74,13 +74,14 @@ falling.
 ---------
 
 A write starts at CLK rising when WE (or TRIM_EN) is high. The input latches close two gates
-after the edge and stay closed until the self-timed end of the write, so WE, WA and D need a
-hold time of 0.5 ns and may change after it. WACT starts the window generator. A flip
-column's driver lets go of its bitlines, and the switch opens once both pull-up gates have
-turned off. IWEN, from the trimmed stages, closes the switch, and DWEN, two gates later,
-re-enables the driver with the new data and raises the write wordline. WDONE ends the write
-a fixed delay after DWEN. The conventional precharge restarts only after the wordline has
-fallen.
+after the edge and stay closed until the self-timed end of the write, and WEN, which rises
+two gates after the edge, closes each column's data latch, so WE, WA and D need a hold time
+of 0.5 ns and may change after it. WACT starts the window generator. A flip column's release
+turns off the header and the footer that its two bitline inverters share, and the switch
+opens once the footer is off. IWEN, from the trimmed stages, closes the switch, and DWEN,
+two gates later, turns the header and footer on with the new data and raises the write
+wordline. WDONE ends the write a fixed delay after DWEN. In conventional mode the footer is
+on only while DWEN and WEN are high, and the precharge restarts once both have fallen.
 
 3.2 Read
 --------
@@ -110,11 +111,13 @@ TRIM_EN or a replica write is active.
 3.4 Power-up
 ------------
 
-The macro has no reset. After the supply ramp, at least one clock cycle with WE and TRIM_EN
-low must come before the first write, since the input latches can come out of the ramp
-closed. The testbenches use one such cycle. A power-up testbench that gives the settling
-time of the window generator's bias and the number of cycles needed at every corner is not
-built yet, so this sequence is provisional.
+The macro has no reset. Once VDD is within its operating range, WE and TRIM_EN must be held
+low for at least 4 ms before the first write. That is the time the leg bias of the window
+generator takes at ss, 1.08 V, 0 C, after a 1 us supply ramp, to come within a tenth of a
+trim step of its settled value (3.1 ms), rounded up. At tt it takes 32 us. After that wait
+the first write is kept, so no further cycles with WE low are needed. The figures are from
+signoff sim runs of the power-up testbench at ss and tt on the final state of the column
+rework; the other corners are given by the whole sign-off run.
 
 4. Timing
 =========
@@ -131,18 +134,24 @@ The timing figures below come from the schematic and name the run that gave them
    * - Write input hold after CLK rising
      - 0.5 ns
      - pattern testbench, which changes the inputs then
-   * - Read data valid after CLK falling, tt
-     - within 0.7 ns (no bit error)
-     - sign-off run of commit a16d0d6, pattern
+   * - Read data valid after CLK falling, every corner
+     - 1.2 ns
+     - pattern testbench, which samples Q from then to the next CLK falling
    * - Read data valid after CLK falling, ss 1.08 V 0 C
      - 0.96 to 1.06 ns
-     - same run, pattern waveforms at ss
-   * - Comparator decision after the window closes, tt, code 4
-     - 0.35 ns
-     - scratch run of the window testbench (design notes, section 2.13)
-   * - DWEN falling after CLK rising, ss 1.08 V 0 C, code 7
-     - 6.5 to 6.9 ns, longer than the 5 ns cycle
-     - sign-off run of commit a632ae2, window waveforms of three samples at ss
+     - sign-off run of commit a16d0d6, pattern waveforms at ss
+   * - WEN after CLK rising, ss 1.08 V 0 C
+     - 0.45 ns
+     - scratch run of the window testbench at ss (design notes, section 2.20)
+   * - Switch on after CLK rising, ss 1.08 V 0 C
+     - 0.94 ns
+     - same run
+   * - WDONE after CLK rising, ss 1.08 V 0 C, code 4
+     - 3.49 ns
+     - same run, at the code its search picked
+   * - Input latches open again after CLK rising, ss 1.08 V 0 C, code 4
+     - 4.30 ns
+     - same run
 
 5. Figures
 ==========

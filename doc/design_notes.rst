@@ -243,6 +243,135 @@ gave no figure. The search and the window testbench now run to 25.6 ns. The
 window at code 7 in that sample is 1.7 times the nominal one at ss, which
 belongs to the trim range that is still open (section 3).
 
+2.19 Column logic paid out of the flip saving
+---------------------------------------------
+
+The energy ledger of the first cut (section 5) left only 16.8 fJ of column
+energy between a conventional and a flip write, against about 27 fJ of
+bitline charge that sharing saves, and 36.5 fJ of shared supplies in both
+modes. The column was therefore rebuilt around fewer nodes that toggle on a
+flip. The flip latch and the HOLD and HOLDB nets to every column are gone:
+the release NOR3 (wenb, DWEN, flipb) holds flipb low through an OAI21 once it
+has risen, so the XOR output may follow the bitlines to mid-rail. The release
+turns off one header PMOS and, through an AOI21, one footer NMOS shared by
+both bitline inverters, and the switch NOR3 opens once the footer is off.
+The driver's data latch is open only while the footer is off, so the
+bitlines keep the old data between writes. Section 5 gives the ledgers of
+this and the following attempts.
+
+2.20 Column data latch closed too late
+--------------------------------------
+
+The reworked column closed its data latch with WEN, which rose 0.5 ns after
+CLK at tt and 0.78 ns at ss, while D may change 0.5 ns after CLK. A tracking
+testbench run at ss wrote the next cycle's data, and at tt the latch raced
+the input. WEN is now wel and (CK or WACT): it rises two gates after CLK and
+WACT holds it to the end of the write (0.45 ns after CLK at ss in a scratch
+run of the window testbench, 0.49 ns before the WEN driver was widened to
+6 um). The replica's RWEN follows the same form so that its window starts
+where the columns' does. The comparator is armed and PASS is cleared by
+RACT, which is WACT and the latched TRIM_EN as RWEN was before, because a
+clear that outlasts IWEN cleared PASS after the decision: the window
+testbench at ff then found no passing code. The margin of the data latch to
+the 0.5 ns hold time at ss is about 50 ps.
+
+2.21 Write longer than its cycle at ss
+--------------------------------------
+
+With the 1 um switch the window testbench at ss needed a window of about
+2 ns for the replica to pass (code 5 failed at 40 mV, code 6 passed), so the
+guarded code 7 ended the write (WDONE) 4.95 ns after CLK rising, and IWEN and
+DWEN fell after the next edge. In the whole macro the next cycle's input
+latches then stayed closed, a trim write carried over into the following
+cycle and cleared PASS, and the pattern testbench's search found no code at
+ss. Three changes bring it back. WACT is now act and not WDONE, so WDONE
+ends WACT two gates earlier (260 ps from WDONE at ss against 400). The switch
+is 2 um by 2 um, which halves the time to meet. The write enable starts with
+CK (section 2.20). In a scratch run of the window testbench at ss with the
+code that its search picked (4), WDONE rises 3.49 ns after CLK, DWEN falls
+4.07 ns after it and the input latches reopen at 4.30 ns. The switch opens
+0.94 ns after CLK, against the 0.45 ns of the plan's write budget.
+
+2.22 Leg bias and the trim range
+--------------------------------
+
+With the legs at 0.6 VDD the search's first passing code was 1 at ff, 5 at
+tt and 6 at ss (window testbench without mismatch), so ss needed five code
+steps more than ff, and a guarded code at ss did not fit its write. At VDD/2
+the spread fell to three codes, but at ss the legs sit so far below
+threshold that one code step more than doubled the window (code 4 held the
+switch open for 4.5 ns). The legs are now biased at 5/9 VDD from nine equal
+diodes. With the 2 um switch and the early write enable, the window
+testbench's search picks code 1 at tt and ff (code 0 passes) and 4 at ss.
+The fixed logic in the window (the lead chain's end against the switch's
+opening, and the IWEN path) now takes most of the code-0 window at tt and
+ff, so shortening the lead chain from eight to four stages still left code
+0 passing there. The trim range stays in signoff/pending.
+
+2.23 Trim comparator offset
+---------------------------
+
+The offset testbench drives the comparator alone, each input loaded with
+37 fF and let float before the switch gate falls, with the replica's edges.
+INP - INM steps down through VREF - VDD/2 over 16 decisions, 4 mV apart and
+then 0.4 mV apart around the first pass, in the same mismatch sample. Over
+30 samples the offset is 3.7 mV mean with 9.4 mV sigma at tt and 11.5 mV
+mean with 8.4 mV sigma at ss, against a 3-sigma budget of 10 mV (signoff sim
+runs of the offset testbench with 30 samples, before the column rework,
+which does not touch the comparator). With 10 mV in series with one gate at
+tt, an input device moves the offset by 1.08 times that voltage and a latch
+NMOS by 0.54 times, which by the kit's mismatch coefficients puts about
+6.9 mV sigma on the four inputs and 5.8 mV on the latch NMOS pair. A larger
+input pair would load the replica's bitlines beyond their 5% match, and the
+latch pair alone exceeds the budget, so the comparator needs another
+topology or an offset trim. The slowest decision is 0.84 ns at tt and up to
+1.61 ns at ss after the switch gate falls.
+
+2.24 Window tracking
+--------------------
+
+The tracking testbench divides column 0's switch gate pulse by the time
+constant of a copy of the sharing switch between two 37 fF nodes, taken from
+120 mV to 40 mV of difference, for codes 0, 2, 4, 6 and 7 at 0, 27 and 85 C.
+In a signoff sim run at tt on the final state of the rework (2 um switch and
+copy, legs at 5/9 VDD) the time constant is 69.6, 59.3 and 44.3 ps at 0, 27
+and 85 C, the window at code 0 is 414 ps at 27 C, about seven time
+constants, and the worst change of their ratio from 27 C is 36.6%, at code 0
+and 85 C, against 15%. Runs at ss and ff on earlier states, with a 1 um copy,
+gave 92% and 21%. Most of the code-0 window is logic delay outside the
+starved stages (the lead chain's end against the switch's opening and the
+IWEN path), which slows when hot while the switch speeds up. At ss the
+switch, with its source at mid-rail and its body at the rail, is below
+threshold and its conductance rises 2.9 times from 0 to 85 C, against about
+2 times for legs whose source is at VSS. Across process the spread is wider
+still: the switch's time constant at 27 C is about 18 times longer at ss
+than at ff (runs with the 1 um copy), while seven code steps of 1.4 span 11
+times, so no code range can hold code 0
+failing at ff and a guarded code inside the ss budget. Tracking would need
+the legs biased at the switch's own operating point, for example from a
+replica switch held at mid-rail, and the fixed delay taken out of the
+window. Neither is tried yet. The crossing testbench finds a code at tt
+27 C and uses it at 0 C and 85 C. On an earlier state of the rework the
+residual there was 0.045 mV at 0 C and 0.040 mV at 85 C (search code 7).
+
+2.25 Leg bias low at ss after power-up
+--------------------------------------
+
+The power-up testbench ramps the supply over 1 us with no initial condition
+on VBN. With nine 1 um diodes and a 2 um by 2 um NMOS as its decoupling, VBN
+settled 1.81 ms after the ramp at ss, to 0.532 V instead of 0.600 V (12 mV
+low at tt, 15 mV at fs), because the thin-oxide gate of the NMOS leaked a
+current comparable with the divider's own. With that bias a code-4 write at
+ss lasted about 5.4 ns, so every second write at 200 MHz was lost. Scratch
+runs of the generator alone at ss gave 0.586 V with 10 um diodes and the same
+NMOS, and 0.5997 V with the NMOS removed. The decoupling is now a 5 um by
+5 um MIM capacitor (about 37 fF), and the diodes stay 1 um wide. With 10 um
+diodes the bias settled within 0.3 ms at ss, but in the testbenches, which
+start VBN at 5/9 VDD while the supplies are still at 0 V, the supply ramp
+coupled VBN 50 mV above its settled value through the diodes' capacitance
+(7 mV with 1 um diodes). The power-up testbench waits 10 ms before the first
+clock edge, since at ss the bias now takes about 3.1 ms to settle.
+
 3. Block findings not yet mended
 ================================
 
@@ -269,25 +398,24 @@ a row or a margin.
        wordline through the enable gate and the decoder).
    * - hoycs_rdcol
      - Q is valid 0.70 to 0.73 ns after CLK falling at ss with the real read
-       wordline load, at the limit of the 0.7 ns budget.
+       wordline load, inside the 1.2 ns at which the pattern now samples it.
    * - hoycs_sa
-     - The offset of the differential comparator is not simulated yet, as no
-       offset testbench is built. From the kit's NMOS threshold mismatch
-       (3.9 mV um), its four 1.5 um2 inputs give a sigma of about 6.4 mV and a
-       3-sigma offset of about 19 mV, against the 10 mV of the plan. This is
-       arithmetic only.
+     - The 3-sigma offset is 24 to 37 mV over 30 samples at tt and ss,
+       against 10 mV (section 2.23).
    * - hoycs_sa
      - A decision pulls the replica's bitlines down by about 150 mV in common
        (scratch window run at tt). The replica's driver waits for the
        decision and then restores them, so no row is touched.
    * - hoycs_pgen
-     - The trim range is off centre. Code 0 already passes at tt, ff and fs
-       (window testbench without mismatch), while ss needs codes 5 to 7 and
-       finds no passing code in several mismatch samples, so a guarded code
-       does not exist everywhere.
+     - The trim range is off centre. Code 0 passes at tt and ff (window
+       testbench without mismatch, section 2.22), so a guarded code between
+       1 and 6 does not exist everywhere.
    * - hoycs_pgen
-     - The guard step cuts the residual about 2 times at tt but only 1.3
-       times at ss, where the bitlines settle with a time constant of about
+     - The window does not track the switch over temperature or process
+       (section 2.24).
+   * - hoycs_pgen
+     - In the first cut the guard step cut the residual about 2 times at tt
+       but only 1.3 times at ss, where the bitlines settle with a time constant of about
        1 ns, against the 3 times of the plan.
 
 4. CPU time
@@ -330,6 +458,13 @@ whole run took 53 minutes of wall time, of which 43 for the rows and 10 for
 the planted fault. The search now stops at the first passing code, so the
 window runs at tt, ff and fs take one or two trial runs, while ss still tries
 up to all eight codes.
+
+The testbenches added with the rework took the CPU times below in single
+signoff sim runs, one run a core: offset about 34 s a sample (30 samples at
+tt and at ss), tracking 5.2 to 5.9 min a corner (15 transients of the core),
+and crossing 3.0 min at tt. The pattern testbench at ss took 20 min, of
+which about 11 for its search, which runs four trials on the whole macro.
+With these, the budget of 240 CPU-minutes for the whole run is exceeded.
 
 5. Energy ledger
 ================
@@ -389,3 +524,79 @@ against about 27 fJ of bitline charge that sharing saves (half of C VDD
 squared for a 37 fF bitline), so about 10 fJ goes to the release, the switch
 and its driver. The supplies that serve every column add 36.5 fJ to each
 write in both modes, most of it the window generator.
+
+5.1 Rework attempts
+-------------------
+
+The column, the generator and the nets between them were reworked in the
+steps below (sections 2.19 to 2.22). Each line is one signoff sim run of the
+energy testbench at tt without mismatch on the working tree of that step,
+with the code that its search picked, in fJ per column and write.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 12 14
+
+   * - Attempt
+     - Flip
+     - Non-flip
+     - Reference flip
+     - Code
+     - Flip saving
+     - Non-flip saving
+   * - 1, first cut (sign-off run of commit a632ae2)
+     - 114.8
+     - 42.1
+     - 131.6
+     - 1
+     - 12.8%
+     - 67.2%
+   * - 2, column without HOLD, release by a shared header and footer
+     - 95.0
+     - 31.2
+     - 105.3
+     - 6
+     - 9.8%
+     - 70.3%
+   * - 3, generator drivers sized to their new loads, column loads measured
+     - 92.1
+     - 28.4
+     - 102.5
+     - 6
+     - 10.1%
+     - 72.2%
+   * - 4, 2 um switch and early write enable, for the ss write budget
+     - 101.2
+     - 30.6
+     - 107.1
+     - 1
+     - 5.5%
+     - 71.3%
+
+In attempt 2 the column's flip write fell from 78.4 to 66.4 fJ and its
+conventional write from 95.2 to 76.8 fJ, so both modes got cheaper by about
+the same amount and the saving fell. In attempt 3 the generator's share fell
+from 23.0 to 18.5 fJ and WEN's rose from 4.5 to 6.2 fJ, with the larger
+column input on WEN. Attempt 4 adds about 7 fJ to the flip write, the gates
+of the 2 um switch and its NOR, and 2.4 fJ to the conventional one through
+the switch's drains on the bitlines, and the WEN driver, widened to 6 um for
+the hold time of D (section 2.20), takes 8.3 fJ of each write in both modes
+against 6.2. At ss the same testbench gave 70.6% non-flip saving and a flip
+write no cheaper than the conventional one (-6.2%, before the WEN driver was
+widened), since the sharing logic there costs about as much as the half of
+C VDD squared that sharing saves.
+
+The saving is bounded by the bitline charge alone. A flip write differs from
+the conventional one only in the column, by half of C VDD squared (26.6 fJ
+for 37 fF at 1.2 V) less the logic that only sharing toggles (the release,
+the header and footer gates, the switch and its NOR). Against a reference
+write of 107 fJ, 25% needs a difference of 27 fJ, so the sharing logic
+would have to cost no more than the conventional write's, while the 2 um
+switch's gates alone take about 7 fJ. Even with no shared supplies
+(generator, WEN and replica together 28 fJ of each write) the column alone
+would need its sharing logic within 7 fJ of the conventional logic. The
+flip_saving row and the 35% stretch row therefore stay in signoff/pending
+after these attempts, with this analysis. The only way left within this
+architecture is a much smaller shared share and a release that needs no
+extra gate toggling beyond the switch, which the ss write budget does not
+allow at this bitline capacitance.

@@ -35,8 +35,8 @@ it would only narrow a margin or a datasheet figure.
      - Each code is tried with one short run of two trim cycles under
        alterparam and reset, the search stops at the first pass plus one, the
        window testbench loads the generator with the other columns' measured
-       input capacitance, and the planted fault is aimed at the energy row,
-       which has no samples.
+       input capacitance, and the planted fault is aimed at a row without
+       samples (the trim write testbench's since the column rework).
      - The CPU time of each testbench and the wall time of CI, in the design
        notes (section 4).
    * - DR-2
@@ -82,33 +82,47 @@ it would only narrow a margin or a datasheet figure.
      - The write wordline outlived WA and D, so a second word could take the
        data.
      - serious
-     - WA, WE and D are held in latches that close with HOLD and reopen only
-       after the wordline has fallen.
+     - WA and WE are held in latches that close with HOLD and reopen only
+       after the wordline has fallen. Since the column rework, D is held in
+       each column's latch, which WEN closes two gates after CLK and holds to
+       the end of the write.
      - pattern testbench, whose inputs change 0.5 ns after their edge.
    * - DR-7
      - An XOR selected by the bitlines shorts D to its complement while both
        bitlines sit high or at mid-rail.
      - serious
-     - The XOR is selected by the latched data and passes the bitlines, and
-       the flip latch's input stage is cut off while it holds.
+     - The XOR is selected by the latched data and passes the bitlines. The
+       flip state is held by the release through an OAI21 whose x and
+       release pull-ups are in series, so a mid-rail x draws no current.
      - energy testbench in both modes. The idle supply current in
        conventional mode is not measured yet.
    * - DR-8
      - In conventional mode the precharge overlapped the falling wordline.
      - serious
-     - The conventional precharge is gated by HOLD, which falls only after
-       the generator's delayed copy of DWEN.
-     - pattern testbench, conventional cycles.
+     - The conventional precharge was gated by HOLD, which fell only after
+       the generator's delayed copy of DWEN. Since the column rework it waits
+       for both WEN and DWEN to fall, two gates after DWEN, while the
+       wordline falls through its enable gate and the decoder.
+     - pattern testbench, conventional cycles. Whether the precharge now
+       overlaps the falling wordline at ss has not been measured; the
+       pattern testbench at ss gave no bit error.
    * - DR-9
      - IWEN falling before WEN could reopen the switch at write end.
      - serious
-     - The switch gate is a three-input NOR of the release, IWEN and DWEN.
+     - The switch gate is a three-input NOR of the footer gate, IWEN and
+       the inverted CSEN. The footer turns on at DWEN and stays on to the end
+       of the write, so no order of falling edges reopens the switch.
      - window testbench, gap row (a negative gap is an overlap).
    * - DR-10
      - A planted switch fault of minimum width could not be caught.
      - serious
      - The planted circuit fault of this release swaps WBL and WBLB at the
-       XOR, aimed at nonflip_saving.
+       XOR. Since the column rework a flip taken for a non-flip keeps the old
+       value, so the fault is aimed at trim_pass_premise: the replica's write
+       of 0 never shares and PASS stays low (scratch signoff sim of the
+       trim write testbench at tt with the patch applied). Aimed at
+       nonflip_saving it was not caught at tt, because the lost flip write
+       left the following non-flip write a flip as well.
      - The fault entry of signoff/hoycs.toml.
    * - DR-11
      - Q could not be held to the next read's completion.
@@ -166,3 +180,98 @@ Each was run on the shortest testbench that shows it.
        sixteenth of it, with a sixteenth of the replica's supply, is added to
        both modes.
      - energy testbench, which prints each supply's share of every write.
+
+4. Second round of the design review
+====================================
+
+The second round of the design review, made after the first cut's runs,
+raised the items below. The last column says what answers each item now, and
+what is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the circuit
+     - Covered by, and result
+   * - R2-1
+     - The periphery's energy is five times the plan's budget, and the flip
+       saving 13.7%.
+     - serious
+     - The column was rebuilt without the flip latch and the HOLD nets, with
+       a shared header and footer, and the generator's drivers were sized to
+       their loads (design notes, sections 2.19 and 5.1).
+     - Energy testbench with each supply's share. Absolute write energy fell
+       in both modes, but the flip saving is 5.5% at tt (attempt 4 of the
+       design notes, section 5.1), and the row stays open with the analysis
+       there.
+   * - R2-2
+     - The trim search fails at every code and corner.
+     - serious
+     - Differential comparator against a threshold from VREF, with the
+       replica's capacitance matched (design notes, section 2.13).
+     - Window testbench prints the code of every sample. The offset
+       testbench misses its budget (24 to 37 mV against 10 mV, design
+       notes, section 2.23).
+   * - R2-3
+     - The write outlasts the cycle at ss.
+     - serious
+     - WEN rises two gates after CLK, WDONE ends WACT at once, and the
+       switch is 2 um (design notes, sections 2.20 and 2.21).
+     - WDONE 3.49 ns after CLK at ss with the code found there, in a
+       scratch run of the window testbench; pattern testbench at ss.
+   * - R2-4
+     - Q is later at ss and sf than the 0.7 ns at which it was sampled.
+     - serious
+     - The pattern samples Q from 1.2 ns after CLK falling to the next
+       CLK falling.
+     - Pattern testbench at every corner.
+   * - R2-7
+     - The guarded window may not fit the ss write.
+     - serious
+     - The switch is sized from the window testbench's search at ss, which
+       with 1 um needed about 2 ns and with 2 um passes at code 3.
+     - Window testbench at ss, and the write end above. The switch still
+       opens 0.94 ns after CLK at ss, against 0.45 ns in the plan's budget.
+   * - R2-8
+     - The switch sized for ss breaks the flip-only budget.
+     - serious
+     - Not met. A 1 um switch would fit the ss budget only with the plan's
+       faster write start, which the column does not reach yet, so the
+       function at ss was kept and the switch is 2 um, at about 7 fJ a flip
+       more (design notes, section 5.1).
+     - Energy ledger, flip_saving in signoff/pending.
+   * - R2-9
+     - A lightly loaded comparator cannot meet the offset budget.
+     - serious
+     - The differential comparison stays. Its offset is now simulated.
+     - Offset testbench, row sa_offset, unmet (design notes, section 2.23).
+   * - R2-10
+     - A 30% tracking tolerance uses up the guard step of a code found at
+       27 C.
+     - serious
+     - Not mended. The legs are biased at 5/9 VDD, which narrows the spread
+       across process, but neither the temperature nor the process tracking
+       is met (design notes, sections 2.22 and 2.24).
+     - Tracking testbench, row tracking_temperature, unmet; crossing
+       testbench, row crossing_residual at tt.
+   * - R2-5
+     - The trim range is compressed and too long.
+     - minor
+     - The lead chain was cut from fourteen stages to six, but fixed logic
+       still takes most of the code-0 window at tt and ff.
+     - Window and tracking testbenches; the trim range in signoff/pending.
+   * - R2-6
+     - The power-up time of the legs' bias is not shown.
+     - minor
+     - None needed in the circuit so far.
+     - Power-up testbench.
+   * - R2-11
+     - The CPU budgets exceed 240 CPU-minutes.
+     - minor
+     - Not met: the pattern testbench runs its search on the whole macro,
+       and the offset and tracking testbenches add about 60 CPU-minutes.
+     - CPU times in the design notes, section 4, and CI's wall time.

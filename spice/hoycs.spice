@@ -13,28 +13,28 @@
 * Control and window generator
 * ------------------------------------------------------------------------------
 XCTRL  CLK WE TRIM_EN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 HOLD HOLDB DWEN WDONE
-+ CK WACT WEN RWEN WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD VDD VSS hoycs_ctrl
++ CK WACT WEN RWEN RACT WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD VDD VSS hoycs_ctrl
 XCORE  WACT CK TRIM0 TRIM1 TRIM2 IWEN DWEN HOLD HOLDB WDONE
 + D0 WEN CSEN WBL0 WBLB0 SWG0 VDD VDD VSS hoycs_core
 
 * ------------------------------------------------------------------------------
 * Write columns 1 to 15
 * ------------------------------------------------------------------------------
-XWC1   D1   WEN CSEN IWEN DWEN HOLD HOLDB WBL1   WBLB1   SWG1   VDD VSS hoycs_wrcol
-XWC2   D2   WEN CSEN IWEN DWEN HOLD HOLDB WBL2   WBLB2   SWG2   VDD VSS hoycs_wrcol
-XWC3   D3   WEN CSEN IWEN DWEN HOLD HOLDB WBL3   WBLB3   SWG3   VDD VSS hoycs_wrcol
-XWC4   D4   WEN CSEN IWEN DWEN HOLD HOLDB WBL4   WBLB4   SWG4   VDD VSS hoycs_wrcol
-XWC5   D5   WEN CSEN IWEN DWEN HOLD HOLDB WBL5   WBLB5   SWG5   VDD VSS hoycs_wrcol
-XWC6   D6   WEN CSEN IWEN DWEN HOLD HOLDB WBL6   WBLB6   SWG6   VDD VSS hoycs_wrcol
-XWC7   D7   WEN CSEN IWEN DWEN HOLD HOLDB WBL7   WBLB7   SWG7   VDD VSS hoycs_wrcol
-XWC8   D8   WEN CSEN IWEN DWEN HOLD HOLDB WBL8   WBLB8   SWG8   VDD VSS hoycs_wrcol
-XWC9   D9   WEN CSEN IWEN DWEN HOLD HOLDB WBL9   WBLB9   SWG9   VDD VSS hoycs_wrcol
-XWC10  D10  WEN CSEN IWEN DWEN HOLD HOLDB WBL10  WBLB10  SWG10  VDD VSS hoycs_wrcol
-XWC11  D11  WEN CSEN IWEN DWEN HOLD HOLDB WBL11  WBLB11  SWG11  VDD VSS hoycs_wrcol
-XWC12  D12  WEN CSEN IWEN DWEN HOLD HOLDB WBL12  WBLB12  SWG12  VDD VSS hoycs_wrcol
-XWC13  D13  WEN CSEN IWEN DWEN HOLD HOLDB WBL13  WBLB13  SWG13  VDD VSS hoycs_wrcol
-XWC14  D14  WEN CSEN IWEN DWEN HOLD HOLDB WBL14  WBLB14  SWG14  VDD VSS hoycs_wrcol
-XWC15  D15  WEN CSEN IWEN DWEN HOLD HOLDB WBL15  WBLB15  SWG15  VDD VSS hoycs_wrcol
+XWC1   D1   WEN CSEN IWEN DWEN WBL1   WBLB1   SWG1   VDD VSS hoycs_wrcol
+XWC2   D2   WEN CSEN IWEN DWEN WBL2   WBLB2   SWG2   VDD VSS hoycs_wrcol
+XWC3   D3   WEN CSEN IWEN DWEN WBL3   WBLB3   SWG3   VDD VSS hoycs_wrcol
+XWC4   D4   WEN CSEN IWEN DWEN WBL4   WBLB4   SWG4   VDD VSS hoycs_wrcol
+XWC5   D5   WEN CSEN IWEN DWEN WBL5   WBLB5   SWG5   VDD VSS hoycs_wrcol
+XWC6   D6   WEN CSEN IWEN DWEN WBL6   WBLB6   SWG6   VDD VSS hoycs_wrcol
+XWC7   D7   WEN CSEN IWEN DWEN WBL7   WBLB7   SWG7   VDD VSS hoycs_wrcol
+XWC8   D8   WEN CSEN IWEN DWEN WBL8   WBLB8   SWG8   VDD VSS hoycs_wrcol
+XWC9   D9   WEN CSEN IWEN DWEN WBL9   WBLB9   SWG9   VDD VSS hoycs_wrcol
+XWC10  D10  WEN CSEN IWEN DWEN WBL10  WBLB10  SWG10  VDD VSS hoycs_wrcol
+XWC11  D11  WEN CSEN IWEN DWEN WBL11  WBLB11  SWG11  VDD VSS hoycs_wrcol
+XWC12  D12  WEN CSEN IWEN DWEN WBL12  WBLB12  SWG12  VDD VSS hoycs_wrcol
+XWC13  D13  WEN CSEN IWEN DWEN WBL13  WBLB13  SWG13  VDD VSS hoycs_wrcol
+XWC14  D14  WEN CSEN IWEN DWEN WBL14  WBLB14  SWG14  VDD VSS hoycs_wrcol
+XWC15  D15  WEN CSEN IWEN DWEN WBL15  WBLB15  SWG15  VDD VSS hoycs_wrcol
 
 * ------------------------------------------------------------------------------
 * Decoders and array
@@ -76,17 +76,18 @@ XRC15  RBL15  PREB RLAT Q15  VDD VSS hoycs_rdcol
 * ------------------------------------------------------------------------------
 * Replica column
 * ------------------------------------------------------------------------------
-XREP   RD RWEN TRIM_EN IWEN DWEN HOLD HOLDB VREF PASS VDD VSS hoycs_replica
+XREP   RD RWEN RACT TRIM_EN IWEN DWEN VREF PASS VDD VSS hoycs_replica
 
 * ------------------------------------------------------------------------------
 * Control wire loads
 * ------------------------------------------------------------------------------
 * Estimated wire load: about 100 um of Metal3 along the 17 write columns, or
-* along the 16 read columns, for each global control net.
+* along the 16 read columns, for each global control net. HOLD and HOLDB stay
+* inside the control block and the generator, about 30 um.
 CIWEN  IWEN   VSS 15f
 CDWEN  DWEN   VSS 15f
-CHOLD  HOLD   VSS 15f
-CHOLDB HOLDB  VSS 15f
+CHOLD  HOLD   VSS 5f
+CHOLDB HOLDB  VSS 5f
 CWEN   WEN    VSS 15f
 CPREB  PREB   VSS 15f
 CRLAT  RLAT   VSS 15f

@@ -9,6 +9,6 @@
 + D0 WEN CSEN WBL0 WBLB0 SWG0 VDDP VDDC VSS
 
 XPGEN  WACT CK TRIM0 TRIM1 TRIM2 IWEN DWEN HOLD HOLDB WDONE VDDP VSS hoycs_pgen
-XWC0   D0 WEN CSEN IWEN DWEN HOLD HOLDB WBL0 WBLB0 SWG0 VDDC VSS hoycs_wrcol
+XWC0   D0 WEN CSEN IWEN DWEN WBL0 WBLB0 SWG0 VDDC VSS hoycs_wrcol
 
 .ends hoycs_core

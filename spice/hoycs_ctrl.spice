@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt hoycs_ctrl CLK WE TEN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 HOLD HOLDB DWEN WDONE
-+ CK WACT WEN RWEN WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD VDDW VSS
++ CK WACT WEN RWEN RACT WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD VDDW VSS
 
 * ------------------------------------------------------------------------------
 * Clock buffer
@@ -64,9 +64,14 @@ XMP18 actb  act   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd
 XMP19 actb  rstb  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN18 actb  act   c4    VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN19 c4    rstb  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* WACT buffer: pgen input, the enable gates and the capture latches' HOLD path
+* WACT = act and rstb: pgen input, the enable gates and the capture latches'
+* HOLD path. rstb ends WACT at once, two gates before the latch itself resets,
+* so that at ss a write and its IWEN and DWEN end inside the cycle. WDONE stays
+* high four gates after that, so the latch is reset before rstb rises again.
 XMP20 wactb act   VDD   VDD  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMN20 wactb act   VSS   VSS  sg13_lv_nmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
+XMP96 wactb rstb  VDD   VDD  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMN20 wactb act   c6    VSS  sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMN96 c6    rstb  VSS   VSS  sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMP21 WACT  wactb VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMN21 WACT  wactb VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
@@ -143,22 +148,39 @@ XMN50 a34   WAL3  VSS   VSS  sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd
 * ------------------------------------------------------------------------------
 * Write enables
 * ------------------------------------------------------------------------------
-* WEN = WACT and wel, buffered for 16 columns and their wire. It runs from its
-* own supply pin, so the energy testbench can charge a sixteenth of it to a
-* column in both modes.
-XMP52 wenb  WACT  VDDW  VDDW sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMP53 wenb  wel   VDDW  VDDW sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMN52 wenb  WACT  e1    VSS  sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMN53 e1    wel   VSS   VSS  sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMP54 WEN   wenb  VDDW  VDDW sg13_lv_pmos w=2.00u l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u
-XMN54 WEN   wenb  VSS   VSS  sg13_lv_nmos w=1.00u l=0.13u ad=0.340p as=0.340p pd=2.68u ps=2.68u
-* RWEN = WACT and tel, one replica column
-XMP55 rwenb WACT  VDD   VDD  sg13_lv_pmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
-XMP56 rwenb tel   VDD   VDD  sg13_lv_pmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
-XMN55 rwenb WACT  e2    VSS  sg13_lv_nmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
-XMN56 e2    tel   VSS   VSS  sg13_lv_nmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
+* WEN = wel and (CK or WACT), buffered for 16 columns and their wire. It rises
+* two gates after CLK, because it also closes each column's data latch, and D
+* may change 0.5 ns after CLK. WACT holds it to the end of the write. It runs
+* from its own supply pin, so the energy testbench can charge a sixteenth of it
+* to a column in both modes.
+XMP52 wenb  wel   VDDW  VDDW sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMP53 e4    ck    VDDW  VDDW sg13_lv_pmos w=2.40u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+XMP97 wenb  WACT  e4    VDDW sg13_lv_pmos w=2.40u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+XMN52 wenb  wel   e1    VSS  sg13_lv_nmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMN53 e1    ck    VSS   VSS  sg13_lv_nmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMN97 e1    WACT  VSS   VSS  sg13_lv_nmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* about 65 fF: 16 columns at 2.1 fF, 15 fF of wire and the wordline enable.
+* Sized for WEN at the columns 0.4 ns after CLK at ss, inside the hold time of D.
+XMP54 WEN   wenb  VDDW  VDDW sg13_lv_pmos w=6.00u l=0.13u ad=2.040p as=2.040p pd=12.68u ps=12.68u
+XMN54 WEN   wenb  VSS   VSS  sg13_lv_nmos w=3.00u l=0.13u ad=1.020p as=1.020p pd=6.68u ps=6.68u
+* RWEN = tel and (CK or WACT), one replica column, timed as WEN so that the
+* replica's window starts where the columns' does
+XMP55 rwenb tel   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMP56 e5    ck    VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP98 rwenb WACT  e5    VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMN55 rwenb tel   e2    VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN56 e2    ck    VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN98 e2    WACT  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMP57 RWEN  rwenb VDD   VDD  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMN57 RWEN  rwenb VSS   VSS  sg13_lv_nmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
+* RACT = WACT and tel arms the comparator and clears PASS, and must end with
+* the write, before IWEN falls, so it is not held by CK
+XMP99 ractb WACT  VDD   VDD  sg13_lv_pmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
+XMP100 ractb tel  VDD   VDD  sg13_lv_pmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
+XMN99 ractb WACT  e6    VSS  sg13_lv_nmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
+XMN100 e6   tel   VSS   VSS  sg13_lv_nmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
+XMP101 RACT ractb VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN101 RACT ractb VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * WWLEN = DWEN and WEN: trim writes (TEN without WE) leave the wordlines off
 XMP58 wweb  DWEN  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMP59 wweb  WEN   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u

@@ -17,22 +17,22 @@ XMN3   VSS       trimcap   VSS       VSS       sg13_lv_nmos w=0.3u  l=0.3u  ad=0
 * At that bias their current follows the switch's conductance near mid-rail over
 * temperature and supply, where a VDD/2 bias leaves the window 1.4 times short
 * relative to the switch when hot.
-XMN4   sink      VBN       VSS       VSS       sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u  ps=0.98u   ; unit leg 0.15u, always on
-XMN5   legb      VBN       VSS       VSS       sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u  ps=0.98u   ; one unit, on while TRIM1 is low
-XMN6   legc      VBN       VSS       VSS       sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u  ps=0.98u   ; three units, on while TRIM2 is low
-XMN7   legc      VBN       VSS       VSS       sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u  ps=0.98u
-XMN8   legc      VBN       VSS       VSS       sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u  ps=0.98u
-XMN9   legbc     VBN       VSS       VSS       sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u  ps=0.98u   ; three units, on while TRIM1 and TRIM2 are low
-XMN10  legbc     VBN       VSS       VSS       sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u  ps=0.98u
-XMN11  legbc     VBN       VSS       VSS       sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+XMN4   sink      VBN       VSS       VSS       sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u  ps=1.28u   ; unit leg 0.3u, always on
+XMN5   legb      VBN       VSS       VSS       sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u  ps=1.28u   ; one unit, on while TRIM1 is low
+XMN6   legc      VBN       VSS       VSS       sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u  ps=1.28u   ; three units, on while TRIM2 is low
+XMN7   legc      VBN       VSS       VSS       sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XMN8   legc      VBN       VSS       VSS       sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XMN9   legbc     VBN       VSS       VSS       sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u  ps=1.28u   ; three units, on while TRIM1 and TRIM2 are low
+XMN10  legbc     VBN       VSS       VSS       sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XMN11  legbc     VBN       VSS       VSS       sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u  ps=1.28u
 
 * Leg switches
 * TRIM1 halves and TRIM2 quarters the leg current, and TRIM0 adds 0.41 of the ramp
 * capacitance, so each code step lengthens the starved delay by about 1.41.
-XMN12  sink      trim1b    legb      VSS       sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u  ps=1.28u   ; sized so the legs stay saturated
-XMN13  sink      trim2b    legc      VSS       sg13_lv_nmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u  ps=1.88u
-XMN14  sink      trim2b    legbcmid  VSS       sg13_lv_nmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u  ps=1.88u
-XMN15  legbcmid  trim1b    legbc     VSS       sg13_lv_nmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u  ps=1.88u
+XMN12  sink      trim1b    legb      VSS       sg13_lv_nmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u  ps=1.88u   ; sized so the legs stay saturated
+XMN13  sink      trim2b    legc      VSS       sg13_lv_nmos w=1.2u  l=0.13u ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+XMN14  sink      trim2b    legbcmid  VSS       sg13_lv_nmos w=1.2u  l=0.13u ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+XMN15  legbcmid  trim1b    legbc     VSS       sg13_lv_nmos w=1.2u  l=0.13u ad=0.408p as=0.408p pd=3.08u  ps=3.08u
 
 * Detector
 XMN16  OUT       ramp      VSS       VSS       sg13_lv_nmos w=0.4u  l=0.13u ad=0.136p as=0.136p pd=1.48u  ps=1.48u   ; ramp falls slowly, so the trip point is left near VDD/2

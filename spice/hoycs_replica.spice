@@ -3,13 +3,13 @@
 * Replica column for the window trim
 * ------------------------------------------------------------------------------
 
-.subckt hoycs_replica RD RWEN TRIM_EN IWEN DWEN HOLD HOLDB VREF PASS VDD VSS
+.subckt hoycs_replica RD RWEN RACT TRIM_EN IWEN DWEN VREF PASS VDD VSS
 
 * ------------------------------------------------------------------------------
 * Write column, always in sharing mode
 * ------------------------------------------------------------------------------
 * CSEN is tied high, so a trim write shares whatever the macro's CSEN pin is.
-XWR    RD RWEN VDD IWEN DWENR HOLD HOLDB RWBL RWBLB RSWG VDD VSS hoycs_wrcol
+XWR    RD RWEN VDD IWEN DWENR RWBL RWBLB RSWG VDD VSS hoycs_wrcol
 
 * ------------------------------------------------------------------------------
 * Replica cells, wordlines off
@@ -25,9 +25,9 @@ XCOL   RWBL RWBLB VDD
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
-* Armed and cleared by RWEN, the latched trim write, because TRIM_EN itself
+* Armed and cleared by RACT, the latched trim write, because TRIM_EN itself
 * may change at CLK falling, before the decision at the slow corner. TRIM_EN
 * keeps only the threshold divider running through the trim procedure.
-XSA    RWBL RWBLB VREF RSWG IWEN RWEN TRIM_EN DWEN PASS DWENR VDD VSS hoycs_sa
+XSA    RWBL RWBLB VREF RSWG IWEN RACT TRIM_EN DWEN PASS DWENR VDD VSS hoycs_sa
 
 .ends hoycs_replica

@@ -26,11 +26,11 @@ test reads-1.1 {a read returns the word written by an earlier cycle} -body {
     lmap read [hoycs::stimulus::reads_of $cycles] {lindex $read 2}
 } -result {1234 beef}
 
-test reads-1.2 {the valid interval starts 0.7 ns after CLK falling} -body {
+test reads-1.2 {the valid interval starts 1.2 ns after CLK falling} -body {
     set cycles [hoycs::stimulus::normalise {{we 1 wa 1 d 5 ra 0} {we 0 ra 1}}]
     lassign [lindex [hoycs::stimulus::reads_of $cycles] 0] start end
     list [format %.3g [expr {$start * 1e9}]] [format %.4g [expr {$end * 1e9}]]
-} -result {9.2 13.45}
+} -result {9.7 13.45}
 
 test reads-1.3 {a later write replaces the word} -body {
     set cycles [hoycs::stimulus::normalise {

@@ -18,7 +18,7 @@ Architecture", "CS Period Generator" and "Charge-Sharing Switch".
           |  hoycs_ctrl |-------->|  hoycs_pgen |----->|hoycs_replica|--> PASS
           +--+-------+--+   CK    | delay stages|IWEN  | wrcol + SA  |
              |       |            +------+------+DWEN  +-------------+
-        WWLEN|    REN|                   | IWEN DWEN HOLD
+        WWLEN|    REN|                   | IWEN DWEN
       +------v--+ +--v------+     +------v------+
       | decoder | | decoder |     | hoycs_wrcol |  x16: latches, XOR, driver, switch
       +----+----+ +----+----+     +------+------+
@@ -34,32 +34,27 @@ Architecture", "CS Period Generator" and "Charge-Sharing Switch".
 
 ## Results
 
-The table below gives the figures of the macro as it stands. All come from the schematic,
-since no block is drawn yet, and from the sign-off run named in the last column (`signoff
-run signoff/hoycs.toml`, five corners, 30 mismatch samples for the window rows). Each
-trimmed figure is at the code that the testbench's own search picked at that corner. What
-is not met is listed in `signoff/pending` with its reason.
+The table below gives the figures of the macro after the column rework of the design notes
+(sections 2.19 to 2.22). All come from the schematic, since no block is drawn yet. They are
+from `signoff sim` runs of single testbenches without mismatch on the working tree of the
+rework, as named in the last column, before the whole sign-off run of its commit; each
+trimmed figure is at the code that the testbench's own search picked at that corner. What is
+not met is listed in `signoff/pending` with its reason.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Bit errors, 200 MHz pattern, tt | 0 of 320 | 0 | sign-off run of commit 67846cb, pattern at tt |
-| Bit errors, other corners | 0 at ff and fs, 197 at ss, 137 at sf | 0 | sign-off run of commit 67846cb, pattern |
-| Non-flip write energy saving | 67.3% at tt, 66.7 to 67.1% at ff, sf and fs, -72.6% at ss | at least 60% | sign-off run of commit 67846cb, energy |
-| Flip write energy saving | 12.9% at tt, 12.9 to 13.3% at ff, sf and fs (47% at ss, see `signoff/pending`) | at least 25% | sign-off run of commit 67846cb, energy |
-| Residual at window end, mean + 3 sigma, 30 samples | 77 mV at tt, 92 at ss, 2.3 at ff, 91 at sf, 14 at fs (29 samples) | at most 100 mV | sign-off run of commit 67846cb, window |
-| Gap, switch off to DWEN, mean - 3 sigma, 30 samples | 64 ps at tt, 90 at ss, 49 at ff, 71 at sf, 62 at fs (29 samples) | at least 30 ps | sign-off run of commit 67846cb, window |
-| Trim write: PASS cleared when unclocked, decision independent of CSEN | met at every corner | own rows | sign-off run of commit 67846cb, trimwrite |
-| Average power, 200 MHz, tt | 0.476 mW | at most 0.6 mW | sign-off run of commit 67846cb, power at tt |
-| Hold leakage per bit, ff 1.32 V 85 C | 1.95 nA | 1 nA (stretch) | sign-off run of commit 67846cb, leakage at ff |
+| Bit errors, 200 MHz pattern | 0 of 320 at tt, ss and sf | 0 | pattern at tt, ss and sf |
+| Non-flip write energy saving | 71.3% at tt, 70.6% at ss | at least 60% | energy at tt, attempt 4 of the design notes, section 5.1; energy at ss |
+| Flip write energy saving | 5.5% at tt, -6.2% at ss | at least 25% | same runs |
+| Write energy per column, flip and non-flip | 101.2 and 30.6 fJ at tt (first cut 114.8 and 42.1) | none | energy at tt |
+| WDONE after CLK rising, ss | 3.49 ns at code 4 | at most 4.3 ns (plan) | window at ss |
+| Trim comparator offset, mean ± 3 sigma, 30 samples | +31.9 and -24.5 mV at tt, +36.7 and -13.7 mV at ss | within ±10 mV | offset at tt and ss |
+| Window over switch time constant, worst change from 27 C | 36% at tt, 92% at ss, 21% at ff | at most 15% | tracking at tt, ss and ff |
 
-One window run at fs (sample 12) of that run stopped in the supply ramp with a time step too
-small, so the fs figures are over 29 samples; the search step was then shortened (design
-notes, section 2.17).
-
-The trim comparator decides on WBL - WBLB against VREF - VDD/2, so its search now passes at
-a residual near 40 mV. In that run it picked codes 1 to 6 at tt, 1 or 2 at ff and fs, 2 to 6
-at sf and 5 to 7 at ss, where it found no passing code in 5 of 30 samples and fell back to
-code 7.
+The last whole sign-off run on a commit before the rework (commit 67846cb) met the residual,
+the gap, the trim write rows, power (0.476 mW at tt) and bit_errors_tt; its other figures are
+in the design notes. The search now picks code 1 at tt and ff, where code 0 passes as well,
+and code 4 at ss.
 
 ## Set-up and use
 
