@@ -13,10 +13,8 @@ XMP2   ramp      trim0b    trimcap   VDD       sg13_lv_pmos w=0.3u  l=0.13u ad=0
 XMN3   VSS       trimcap   VSS       VSS       sg13_lv_nmos w=0.3u  l=0.3u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
 
 * Starving legs
-* The legs are built like the sharing switch (L 0.13u) and biased at VBN = 0.6 VDD.
-* At that bias their current follows the switch's conductance near mid-rail over
-* temperature and supply, where a VDD/2 bias leaves the window 1.4 times short
-* relative to the switch when hot.
+* The legs are built like the sharing switch (L 0.13u) and biased at VBN = 5/9 VDD.
+* Their width was doubled with the 2 um switch, which needs half the window.
 XMN4   sink      VBN       VSS       VSS       sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u  ps=1.28u   ; unit leg 0.3u, always on
 XMN5   legb      VBN       VSS       VSS       sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u  ps=1.28u   ; one unit, on while TRIM1 is low
 XMN6   legc      VBN       VSS       VSS       sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u  ps=1.28u   ; three units, on while TRIM2 is low
