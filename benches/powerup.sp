@@ -142,15 +142,19 @@ CRA3   RA3 0 20f
 * Run
 * ------------------------------------------------------------------------------
 * The wait after the ramp is taken in steps of up to 1 us. The corners of
-* VSTEPS hold the step to 50 ns while the supply ramps and to 100 ns for 2 us
+* VSTEPS hold the step to 50 ns while the supply ramps and to 100 ns for 5 us
 * after, and reltol is tightened, because a longer step or the default reltol
-* stopped the ss and sf runs with a too small time step.
+* stopped the ss and sf runs with a too small time step (sf at 3.1 us with a
+* 2 us hold).
 .options reltol=1e-4
 VSTEPS steps 0 pwl(0    0 50n  0 100n 0 150n 0 200n 0 250n 0 300n 0 350n 0 400n 0 450n 0
 +                  500n 0 550n 0 600n 0 650n 0 700n 0 750n 0 800n 0 850n 0 900n 0 950n 0
 +                  1u   0 1.1u 0 1.2u 0 1.3u 0 1.4u 0 1.5u 0 1.6u 0 1.7u 0 1.8u 0 1.9u 0
 +                  2u   0 2.1u 0 2.2u 0 2.3u 0 2.4u 0 2.5u 0 2.6u 0 2.7u 0 2.8u 0 2.9u 0
-+                  3u   0 4u   0 5u   0)
++                  3u 0 3.1u 0 3.2u 0 3.3u 0 3.4u 0 3.5u 0 3.6u 0 3.7u 0 3.8u 0 3.9u 0
++                  4u 0 4.1u 0 4.2u 0 4.3u 0 4.4u 0 4.5u 0 4.6u 0 4.7u 0 4.8u 0 4.9u 0
++                  5u 0 5.1u 0 5.2u 0 5.3u 0 5.4u 0 5.5u 0 5.6u 0 5.7u 0 5.8u 0 5.9u 0
++                  6u   0 7u   0 8u   0 10u  0 12u  0)
 
 .control
 set num_threads=1

@@ -114,10 +114,11 @@ TRIM_EN or a replica write is active.
 The macro has no reset. Once VDD is within its operating range, WE and TRIM_EN must be held
 low for at least 4 ms before the first write. That is the time the leg bias of the window
 generator takes at ss, 1.08 V, 0 C, after a 1 us supply ramp, to come within a tenth of a
-trim step of its settled value (3.1 ms), rounded up. At tt it takes 32 us. After that wait
-the first write is kept, so no further cycles with WE low are needed. The figures are from
-signoff sim runs of the power-up testbench at ss and tt on the final state of the column
-rework; the other corners are given by the whole sign-off run.
+trim step of its settled value (3.1 ms), rounded up. It takes 50 us at sf, 32 us at tt,
+7.6 us at fs and 0.33 us at ff. After that wait the first write is kept at every corner, so
+no further cycles with WE low are needed. The figures are from signoff sim runs of the
+power-up testbench at each corner on the final state of the column rework, without
+mismatch.
 
 4. Timing
 =========
@@ -160,7 +161,7 @@ The figures of the specification's rows are listed below, from the sign-off run 
 the heading of the table, on the schematic. Each trimmed figure is at the code that the
 testbench's search picked at that corner.
 
-.. list-table:: Sign-off run of commit 67846cb
+.. list-table:: Sign-off run of commit e5b4eba
    :header-rows: 1
    :widths: 34 30 16 20
 
@@ -173,34 +174,42 @@ testbench's search picked at that corner.
      - 0
      - met
    * - Bit errors, every corner
-     - 197 at ss, 137 at sf, 0 elsewhere
+     - 0 at every corner
      - 0
-     - open
+     - met
    * - Non-flip saving
-     - 67.3% at tt, -72.6% at ss
+     - 70.5 to 71.3%
      - at least 60%
-     - open at ss
+     - met
    * - Flip saving
-     - 12.9% at tt, 12.9 to 13.3% at ff, sf and fs
+     - 5.5% at tt, 4.0 to 5.4% at ff, sf and fs, -6.1% at ss
      - at least 25%
      - open
-   * - Flip saving, code 4
-     - 13.3% at tt
-     - at least 25%
+   * - Flip saving, tt
+     - 5.5%
+     - at least 35%
      - stretch
    * - Residual at window end, mean + 3 sigma
-     - 77 mV at tt, 92 mV at ss, 91 mV at sf
+     - at most 72.7 mV (ss)
      - at most 100 mV
-     - met (fs over 29 samples)
+     - met
    * - Gap, switch off to DWEN, mean - 3 sigma
-     - 49 ps at ff, 64 ps at tt
+     - at least 36.5 ps (ff)
      - at least 30 ps
-     - met (fs over 29 samples)
+     - met
    * - Average power, tt
-     - 0.476 mW over eight random cycles
+     - 0.439 mW
      - at most 0.6 mW
      - met
    * - Hold leakage per bit, ff
      - 1.95 nA
      - 1 nA
      - stretch
+   * - Comparator offset, mean ± 3 sigma
+     - +36.7 mV at ss, -24.5 mV at tt
+     - within ±10 mV
+     - open
+   * - Window tracking over 0 to 85 C
+     - 17.8 to 81.9%
+     - at most 15%
+     - open

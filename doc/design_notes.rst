@@ -301,8 +301,10 @@ steps more than ff, and a guarded code at ss did not fit its write. At VDD/2
 the spread fell to three codes, but at ss the legs sit so far below
 threshold that one code step more than doubled the window (code 4 held the
 switch open for 4.5 ns). The legs are now biased at 5/9 VDD from nine equal
-diodes. With the 2 um switch and the early write enable, the window
-testbench's search picks code 1 at tt and ff (code 0 passes) and 4 at ss.
+diodes, and their widths were doubled with the 2 um switch, which needs half
+the window. With the 2 um switch and the early write enable, the window
+testbench's search picked code 1 in every sample at tt, ff, sf and fs (code 0
+passes) and codes 2 to 5 at ss in the sign-off run of commit e5b4eba.
 The fixed logic in the window (the lead chain's end against the switch's
 opening, and the IWEN path) now takes most of the code-0 window at tt and
 ff, so shortening the lead chain from eight to four stages still left code
@@ -333,26 +335,24 @@ topology or an offset trim. The slowest decision is 0.84 ns at tt and up to
 The tracking testbench divides column 0's switch gate pulse by the time
 constant of a copy of the sharing switch between two 37 fF nodes, taken from
 120 mV to 40 mV of difference, for codes 0, 2, 4, 6 and 7 at 0, 27 and 85 C.
-In a signoff sim run at tt on the final state of the rework (2 um switch and
-copy, legs at 5/9 VDD) the time constant is 69.6, 59.3 and 44.3 ps at 0, 27
-and 85 C, the window at code 0 is 414 ps at 27 C, about seven time
-constants, and the worst change of their ratio from 27 C is 36.6%, at code 0
-and 85 C, against 15%. Runs at ss and ff on earlier states, with a 1 um copy,
-gave 92% and 21%. Most of the code-0 window is logic delay outside the
+In the sign-off run of commit e5b4eba at tt the time constant is 69.6, 59.3
+and 44.3 ps at 0, 27 and 85 C, the window at code 0 is 413 ps at 27 C, about
+seven time constants, and the worst change of their ratio from 27 C is
+36.7%, at code 0 and 85 C, against 15%. The same run gave 81.9% at ss, 17.8% at ff, 47.2%
+at sf and 22.1% at fs. Most of the code-0 window is logic delay outside the
 starved stages (the lead chain's end against the switch's opening and the
 IWEN path), which slows when hot while the switch speeds up. At ss the
 switch, with its source at mid-rail and its body at the rail, is below
 threshold and its conductance rises 2.9 times from 0 to 85 C, against about
 2 times for legs whose source is at VSS. Across process the spread is wider
-still: the switch's time constant at 27 C is about 18 times longer at ss
-than at ff (runs with the 1 um copy), while seven code steps of 1.4 span 11
-times, so no code range can hold code 0
+still: the switch's time constant at 27 C is 375 ps at ss and 19.2 ps at
+ff, 19.5 times apart, while seven code steps of 1.4 span 11 times, so no code range can hold code 0
 failing at ff and a guarded code inside the ss budget. Tracking would need
 the legs biased at the switch's own operating point, for example from a
 replica switch held at mid-rail, and the fixed delay taken out of the
 window. Neither is tried yet. The crossing testbench finds a code at tt
-27 C and uses it at 0 C and 85 C. On an earlier state of the rework the
-residual there was 0.045 mV at 0 C and 0.040 mV at 85 C (search code 7).
+27 C and uses it at 0 C and 85 C, where the worse residual was 7.2 mV in the
+same run.
 
 2.25 Leg bias low at ss after power-up
 --------------------------------------
@@ -459,12 +459,16 @@ the planted fault. The search now stops at the first passing code, so the
 window runs at tt, ff and fs take one or two trial runs, while ss still tries
 up to all eight codes.
 
-The testbenches added with the rework took the CPU times below in single
-signoff sim runs, one run a core: offset about 34 s a sample (30 samples at
-tt and at ss), tracking 5.2 to 5.9 min a corner (15 transients of the core),
-and crossing 3.0 min at tt. The pattern testbench at ss took 20 min, of
-which about 11 for its search, which runs four trials on the whole macro.
-With these, the budget of 240 CPU-minutes for the whole run is exceeded.
+In the whole sign-off run of commit e5b4eba (`.ci/run` in a clean clone, 50
+minutes of wall time, eight runs sharing the eight cores) the runs took the
+wall times below, from the time stamps of each run folder: pattern 73 minutes
+over five corners (21 at ss, where the search runs four trials on the whole
+macro), energy 36, window 198 over 150 runs (at most 2.7 a run), offset 38
+over 60 samples, tracking 27 over five corners, power 7.5, trimwrite 2.9,
+crossing 1.1 and leakage under 1, about 385 run-minutes in all. The planted
+fault's five reruns of the trim write testbench took 34 s. The power-up
+testbench was not run, as no row used it then; single runs took 2 to 5
+minutes a corner. The budget of 240 CPU-minutes is exceeded.
 
 5. Energy ledger
 ================

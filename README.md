@@ -35,26 +35,31 @@ Architecture", "CS Period Generator" and "Charge-Sharing Switch".
 ## Results
 
 The table below gives the figures of the macro after the column rework of the design notes
-(sections 2.19 to 2.22). All come from the schematic, since no block is drawn yet. They are
-from `signoff sim` runs of single testbenches without mismatch on the working tree of the
-rework, as named in the last column, before the whole sign-off run of its commit; each
-trimmed figure is at the code that the testbench's own search picked at that corner. What is
-not met is listed in `signoff/pending` with its reason.
+(sections 2.19 to 2.25). All come from the schematic, since no block is drawn yet, and from
+the whole sign-off run of commit e5b4eba (`.ci/run` in a clean clone, five corners, 30
+mismatch samples for the sampled rows, 50 minutes of wall time). Each trimmed figure is at
+the code that the testbench's own search picked at that corner. What is not met is listed
+in `signoff/pending` with its reason.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Bit errors, 200 MHz pattern | 0 of 320 at tt, ss and sf | 0 | pattern at tt, ss and sf |
-| Non-flip write energy saving | 71.3% at tt, 70.6% at ss | at least 60% | energy at tt, attempt 4 of the design notes, section 5.1; energy at ss |
-| Flip write energy saving | 5.5% at tt, -6.2% at ss | at least 25% | same runs |
-| Write energy per column, flip and non-flip | 101.2 and 30.6 fJ at tt (first cut 114.8 and 42.1) | none | energy at tt |
-| WDONE after CLK rising, ss | 3.49 ns at code 4 | at most 4.3 ns (plan) | window at ss |
-| Trim comparator offset, mean ± 3 sigma, 30 samples | +31.9 and -24.5 mV at tt, +36.7 and -13.7 mV at ss | within ±10 mV | offset at tt and ss |
-| Window over switch time constant, worst change from 27 C | 36% at tt, 92% at ss, 21% at ff | at most 15% | tracking at tt, ss and ff |
+| Figure | Value | Limit |
+|---|---|---|
+| Bit errors, 200 MHz pattern | 0 of 320 at every corner | 0 |
+| Non-flip write energy saving | 70.5 to 71.3% | at least 60% |
+| Flip write energy saving | 5.5% at tt, 4.0 to 5.4% at ff, sf and fs, -6.1% at ss | at least 25% |
+| Write energy per column at tt, flip and non-flip | 101.1 and 30.6 fJ (first cut 114.8 and 42.1) | none |
+| Residual at window end, mean + 3 sigma, 30 samples | at most 72.7 mV (ss) | at most 100 mV |
+| Gap, switch off to DWEN, mean - 3 sigma, 30 samples | at least 36.5 ps (ff) | at least 30 ps |
+| Trim write rows (PASS cleared, CSEN-independent) | met at every corner | own rows |
+| Average power, 200 MHz, tt | 0.439 mW | at most 0.6 mW |
+| Hold leakage per bit, ff 1.32 V 85 C | 1.95 nA | 1 nA (stretch) |
+| Trim comparator offset, mean ± 3 sigma, 30 samples | +31.9 and -24.5 mV at tt, +36.7 and -13.7 mV at ss | within ±10 mV |
+| Window over switch time constant, worst change from 27 C | 17.8% (ff) to 81.9% (ss) | at most 15% |
+| Residual at 0 C and 85 C with the code found at tt 27 C | 7.2 mV | at most 100 mV |
 
-The last whole sign-off run on a commit before the rework (commit 67846cb) met the residual,
-the gap, the trim write rows, power (0.476 mW at tt) and bit_errors_tt; its other figures are
-in the design notes. The search now picks code 1 at tt and ff, where code 0 passes as well,
-and code 4 at ss.
+The search picked code 1 in every sample at tt, ff, sf and fs, where code 0 passes as well,
+and codes 2 to 5 at ss. The power-up testbench had no row in that run and was not run; it
+now has one (first kept write), and its figures in the datasheet are from single runs. The
+leg bias takes up to 3.1 ms (ss) to settle after the supply ramp.
 
 ## Set-up and use
 
