@@ -8,15 +8,25 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all stimulus test pattern signoff pending ci clean
+.PHONY: all stimulus layout test pattern crossings signoff pending ci clean
 
-all: stimulus
+all: stimulus layout
 
 # ------------------------------------------------------------------------------
 # Generated testbench stimulus
 # ------------------------------------------------------------------------------
 stimulus:
 	$(TCLSH) benches/make_stimulus.tcl
+
+# ------------------------------------------------------------------------------
+# Drawn core, written to build/layout
+# ------------------------------------------------------------------------------
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hoycs_core.tcl < /dev/null
+	@test -f build/layout/hoycs_wrcol.mag && test -f build/layout/hoycs_pgen.mag \
+	    && test -f build/layout/hoycs_delay.mag
 
 # ------------------------------------------------------------------------------
 # Own tests: measurements and stimulus generator
@@ -31,9 +41,15 @@ pattern: stimulus
 	$(SIGNOFF) sim signoff/hoycs.toml pattern --corner $(CORNER) --samples 0
 
 # ------------------------------------------------------------------------------
+# Shortest testbenches at the corner crossings, outside CI
+# ------------------------------------------------------------------------------
+crossings: stimulus
+	$(TCLSH) benches/crossings.tcl build/crossings $(or $(RUNS),build/crossings/runs)
+
+# ------------------------------------------------------------------------------
 # Sign-off of every configuration, then the open items
 # ------------------------------------------------------------------------------
-signoff: stimulus
+signoff: stimulus layout
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -24,13 +24,13 @@ if trim_code gt 7
 end
 alterparam code=$&use
 reset
-tran 5p 61n
+tran 5p 62n
 wrdata energy_trimmed.txt v(clk) i(vvddc) i(vvddp) i(vvddw) i(vvddr)
 
 * untrimmed code
 alterparam code=4
 reset
-tran 5p 61n
+tran 5p 62n
 wrdata energy_untrimmed.txt v(clk) i(vvddc) i(vvddp) i(vvddw) i(vvddr)
 .endc
 .end

@@ -8,7 +8,7 @@ package provide hoycs::measure 1.0
 
 namespace eval hoycs::measure {
     namespace export read_waves column value_at cross integral energy \
-        residual gap bit_errors logic_level worst_of
+        residual gap flip_start bit_errors logic_level worst_of
 
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
@@ -291,6 +291,22 @@ proc hoycs::measure::gap {waves swg dwen vdd after} {
     set rise [cross [column $waves time] [column $waves $dwen] \
         [expr {$vdd / 2.0}] rise 1 $after]
     return [expr {$rise - $end}]
+}
+
+# Time of CLK rising edge 'edge' at VDD/2. A write still running at the edge
+# would hold off the flip or cut its window short, so IWEN and DWEN must both
+# be low there.
+proc hoycs::measure::flip_start {waves vdd edge} {
+    need_number "vdd" $vdd
+    set times [column $waves time]
+    set half [expr {$vdd / 2.0}]
+    set start [cross $times [column $waves v(clk)] $half rise $edge]
+    foreach name {v(iwen) v(dwen)} {
+        if {[value_at $times [column $waves $name] $start] >= $half} {
+            error "$name is high at CLK edge $edge, so the write before it has not ended"
+        }
+    }
+    return $start
 }
 
 proc hoycs::measure::bit_errors {waves q_names reads vdd} {

@@ -8,6 +8,8 @@
 * sample across alterparam and reset. The 20 ps step also caps the simulator's
 * own step: with 100 ps the supply ramp was crossed in steps too long, and
 * search trials in three mismatch runs stopped with a time step too small.
+* A deck that sets search_save to a list of vectors gets each trial's
+* waveforms in search_code<N>.txt.
 
 .control
 set num_threads=1
@@ -17,6 +19,9 @@ while trial lt 8
   alterparam code=$&trial
   reset
   tran 20p 25.6n
+  if $?search_save
+    wrdata search_code{$&trial}.txt $search_save
+  end
   meas tran search_pass find v(pass) at=25.5n
   meas tran search_vdd find v(vdd) at=25.5n
   if search_pass gt 0.5*search_vdd

@@ -13,9 +13,14 @@ HOYCS window testbench: residual and gap at window end
 * ------------------------------------------------------------------------------
 * Search and measurement
 * ------------------------------------------------------------------------------
-* Column 0 flips from 1 to 0 beside the replica's write of 0. The search runs
-* with a coarse step, and the trimmed and untrimmed codes are then run again
-* with a 20 ps step for the residual and the gap.
+* Column 0 flips from 1 to 0 beside the replica's write of 0. The trimmed
+* code is run after the search, and so is the untrimmed code 4 unless the
+* search has run it already.
+.control
+set wr_singlescale
+set wr_vecnames
+set search_save = ( v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen) )
+.endc
 .include search.inc
 
 .control
@@ -30,9 +35,14 @@ alterparam code=$&use
 reset
 tran 20p 25.6n
 wrdata window_trimmed.txt v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen)
-alterparam code=4
-reset
-tran 20p 25.6n
-wrdata window_untrimmed.txt v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen)
+* A search that reached code 4 has already run it with the same step.
+if trim_code gt 4
+  shell cp search_code4.txt window_untrimmed.txt
+else
+  alterparam code=4
+  reset
+  tran 20p 25.6n
+  wrdata window_untrimmed.txt v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen)
+end
 .endc
 .end

@@ -308,7 +308,8 @@ passes) and codes 2 to 5 at ss in the sign-off run of commit e5b4eba.
 The fixed logic in the window (the lead chain's end against the switch's
 opening, and the IWEN path) now takes most of the code-0 window at tt and
 ff, so shortening the lead chain from eight to four stages still left code
-0 passing there. The trim range stays in signoff/pending.
+0 passing there. With the lead chain removed (section 2.26) code 0 failed at
+every corner without mismatch, but the residual row failed at ff.
 
 2.23 Trim comparator offset
 ---------------------------
@@ -329,6 +330,39 @@ latch pair alone exceeds the budget, so the comparator needs another
 topology or an offset trim. The slowest decision is 0.84 ns at tt and up to
 1.61 ns at ss after the switch gate falls.
 
+Two more sizings were run with the offset testbench at tt over 30 samples
+(signoff sim on scratch copies of the working tree), since the latch pair
+does not load the bitlines. The table below gives the sigma and the
+3-sigma bounds about the mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 20 20
+
+   * - Attempt
+     - Sigma
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+   * - 1, inputs 3u/0.5u, latch NMOS 1u/0.26u (as built)
+     - 9.4 mV
+     - -24.5 mV
+     - 31.9 mV
+   * - 2, latch NMOS 2u/0.52u
+     - 7.7 mV
+     - -20.3 mV
+     - 25.7 mV
+   * - 3, latch NMOS 2u/0.52u, inputs 6u/0.5u
+     - 6.2 mV
+     - -14.5 mV
+     - 22.7 mV
+
+Four times the latch area and twice the input area took 3.2 mV off the
+sigma, and the kickback grew from 128 mV in attempt 2 to 200 mV with the
+wider inputs, while the budget needs the sigma near 3 mV. Sizing cannot reach that
+within the bitline's 37 fF, so the comparator keeps its first sizing and
+the row stays in signoff/pending until an offset trim or an auto-zeroed
+input stage is built.
+
 2.24 Window tracking
 --------------------
 
@@ -347,10 +381,9 @@ threshold and its conductance rises 2.9 times from 0 to 85 C, against about
 2 times for legs whose source is at VSS. Across process the spread is wider
 still: the switch's time constant at 27 C is 375 ps at ss and 19.2 ps at
 ff, 19.5 times apart, while seven code steps of 1.4 span 11 times, so no code range can hold code 0
-failing at ff and a guarded code inside the ss budget. Tracking would need
-the legs biased at the switch's own operating point, for example from a
-replica switch held at mid-rail, and the fixed delay taken out of the
-window. Neither is tried yet. The crossing testbench finds a code at tt
+failing at ff and a guarded code inside the ss budget. Section 2.26 tries taking
+the fixed delay out of the window and compares a bias from a replica
+switch. The crossing testbench finds a code at tt
 27 C and uses it at 0 C and 85 C, where the worse residual was 7.2 mV in the
 same run.
 
@@ -371,6 +404,96 @@ start VBN at 5/9 VDD while the supplies are still at 0 V, the supply ramp
 coupled VBN 50 mV above its settled value through the diodes' capacitance
 (7 mV with 1 um diodes). The power-up testbench waits 10 ms before the first
 clock edge, since at ss the bias now takes about 3.1 ms to settle.
+
+2.26 Logic delay in the window
+------------------------------
+
+The window is the switch gate's pulse in column 0. It opens four gates after
+WEN (wenb, the release NOR3, the footer AOI21 and the switch NOR3) and closes
+after WACT, the two trimmed stages, the IWEN driver and the switch NOR3 once
+more. A scratch run of the core testbench at tt with code 4 put the switch's
+opening 594 ps after CLK and the six-stage lead chain's end at 581 ps, but
+the IWEN path took 164 ps and the switch NOR3's fall 97 ps, so at code 0
+about 360 ps of the 413 ps window was logic delay and 49 ps starved delay.
+Logic delay does not follow the switch's time constant (2 times from ss to
+ff against 19.5 times), and it slows when hot while the switch speeds up,
+which is what the tracking figures of section 2.24 show.
+
+DC runs of one leg and of the switch at mid-rail, at the five corners and
+0, 27 and 85 C, gave a ratio of switch conductance to leg current within
+0.60 to 1.31 of its tt 27 C value, so the starved stages on their own track
+the switch within about two code steps. A leg bias from a replica switch
+between a tap at 0.7 to 1.0 VDD and a diode, tried in the same runs, tracked
+worse (0.18 to 1.88). The lead chain was therefore shortened rather than
+the bias changed. Each row of the table below is a signoff sim run without mismatch
+of the tracking and window testbenches on that working tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 14
+
+   * - Attempt
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - 1, six-stage lead chain (sign-off run of commit e5b4eba), tracking
+     - 36.7%
+     - 81.9%
+     - 17.8%
+     - 47.2%
+     - 22.1%
+   * - 2, two-stage lead chain, tracking
+     - 33.0%
+     - 73.8%
+     - 16.1%
+     - not run
+     - not run
+   * - 3, no lead chain, tracking
+     - 32.0%
+     - 67.5%
+     - 14.9%
+     - 38.6%
+     - 23.8%
+   * - 1, first passing code
+     - 0
+     - 1 to 4
+     - 0
+     - 0
+     - 0
+   * - 2, first passing code
+     - 2
+     - not run
+     - 0
+     - not run
+     - not run
+   * - 3, first passing code
+     - 4
+     - 4
+     - 2
+     - 3
+     - 4
+
+Without mismatch, attempt 3 has code 0 failing at every corner, and the
+window over the switch's time constant at code 4 and 27 C spreads 3.4 times
+from ss to ff (3.02 to 10.22) against 4.6 times before. Its worst change
+over temperature is still at code 0, where about 120 ps of logic delay
+remains at tt (WACT rises 67 ps after WEN, and the IWEN path and the switch
+NOR3 are longer than the four gates that open the switch). At ss the
+trimmed code 5 ended the write (WDONE) 3.65 ns after CLK rising, inside the
+4.3 ns budget, and the pattern testbench at ss gave no bit error.
+
+Attempt 3 is not built, because it breaks the residual row at ff. Over 30
+samples at ff (window testbench, signoff sim on the working tree of attempt
+3) the search picked codes 1 to 6, and in one sample the residual at the
+trimmed code was 133 mV, against 100 mV. Once the code-0 window is no longer
+than ff needs, the comparator's offset of about 9 mV sigma (section 2.23)
+can pass the replica at a code too short for column 0. With the six-stage
+lead chain the code-0 window at ff is about 15 time constants, so every
+code leaves a small residual. The trim range and the tracking rows wait on
+the comparator's offset, and the generator keeps its lead chain.
+tracking_temperature stays in signoff/pending after these three attempts.
 
 3. Block findings not yet mended
 ================================
@@ -576,6 +699,13 @@ with the code that its search picked, in fJ per column and write.
      - 1
      - 5.5%
      - 71.3%
+   * - 5, generator without its lead chain (section 2.26, not built)
+     - 100.0
+     - 29.6
+     - 106.0
+     - 5
+     - 5.6%
+     - 72.0%
 
 In attempt 2 the column's flip write fell from 78.4 to 66.4 fJ and its
 conventional write from 95.2 to 76.8 fJ, so both modes got cheaper by about
@@ -585,7 +715,9 @@ column input on WEN. Attempt 4 adds about 7 fJ to the flip write, the gates
 of the 2 um switch and its NOR, and 2.4 fJ to the conventional one through
 the switch's drains on the bitlines, and the WEN driver, widened to 6 um for
 the hold time of D (section 2.20), takes 8.3 fJ of each write in both modes
-against 6.2. At ss the same testbench gave 70.6% non-flip saving and a flip
+against 6.2. In attempt 5, which is not built (section 2.26), the generator's
+share of a flip write fell from 18.7 to 17.6 fJ with the six lead stages
+gone. At ss the same testbench gave 70.6% non-flip saving and a flip
 write no cheaper than the conventional one (-6.2%, before the WEN driver was
 widened), since the sharing logic there costs about as much as the half of
 C VDD squared that sharing saves.
@@ -604,3 +736,90 @@ after these attempts, with this analysis. The only way left within this
 architecture is a much smaller shared share and a release that needs no
 extra gate toggling beyond the switch, which the ss write budget does not
 allow at this bitline capacitance.
+
+6. Corner crossings
+===================
+
+`make crossings` runs the shortest testbench of each block once, without
+mismatch, at the crossings that the specification's ranges allow, and
+writes its table to build/crossings. The corners are in
+benches/crossings.toml, outside signoff/, because the passive corners can't
+be set for one run of signoff sim. The table below is from one run of the
+target on commit d3a9160 with the crossings files added (27 CPU-minutes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 13 13 13 13 13 13
+
+   * - Figure
+     - ss, 85 C
+     - ff, 1.08 V, 85 C
+     - sf, 85 C
+     - fs, 0 C
+     - ss, bcs passives
+     - ff, wcs passives
+   * - Trim write rows
+     - met
+     - met
+     - met
+     - met
+     - met
+     - met
+   * - Comparator offset, no mismatch (mV)
+     - 5.97
+     - -1.02
+     - 1.97
+     - 0.81
+     - 7.14
+     - -0.73
+   * - Comparator decision (ns)
+     - 1.37
+     - 0.75
+     - 1.04
+     - 0.64
+     - 1.53
+     - 0.51
+   * - Hold leakage per bit (nA)
+     - 0.02
+     - 1.73
+     - 0.12
+     - 0.04
+     - not run
+     - not run
+   * - Leg bias settling (ms)
+     - 0.059
+     - 0.0007
+     - 0.0024
+     - 0.23
+     - 2.67
+     - 0.0004
+   * - First kept write cycle
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+
+The trim write testbench covers the control block, the generator, a write
+column and the replica with its comparator, the offset testbench the
+comparator, the leakage testbench the bitcell and the power-up testbench the
+leg bias with its MIM decoupling. The decoder and the read column are
+covered only by the pattern and power testbenches (6 to 16 minutes a run),
+which the target does not run. The only miss is hold leakage at ff, 1.08 V
+and 85 C, 1.73 nA against the 1 nA stretch figure, below the 1.95 nA at ff
+and 1.32 V. The slowest bias start-up is ss with bcs passives, 2.67 ms,
+inside the 4 ms wait of the power-up sequence. At fs and 0 C the bias settles
+7 mV below 5/9 VDD.
+
+7. Idle current in conventional mode
+====================================
+
+With column 0 idle in conventional mode, both bitlines precharged high and
+no clock edge, its own supply delivers 12.6 nA at tt, averaged over 2 ns
+starting 1.4 ns after the last CLK falling edge (energy testbench, figure
+idle_conventional_na, signoff sim at tt without mismatch on the working
+tree of commit d3a9160 with the testbench change). An XOR that shorted D to
+its complement through the bitlines would draw tens of microamperes, so the
+figure is leakage. It still falls by about 10% a nanosecond in that window,
+so it is an upper value at tt rather than a settled one.

@@ -94,8 +94,8 @@ it would only narrow a margin or a datasheet figure.
      - The XOR is selected by the latched data and passes the bitlines. The
        flip state is held by the release through an OAI21 whose x and
        release pull-ups are in series, so a mid-rail x draws no current.
-     - energy testbench in both modes. The idle supply current in
-       conventional mode is not measured yet.
+     - energy testbench in both modes, and its figure
+       idle_conventional_na, 12.6 nA at tt (design notes, section 7).
    * - DR-8
      - In conventional mode the precharge overlapped the falling wordline.
      - serious
@@ -253,17 +253,22 @@ what is still open.
      - A 30% tracking tolerance uses up the guard step of a code found at
        27 C.
      - serious
-     - Not mended. The legs are biased at 5/9 VDD, which narrows the spread
-       across process, but neither the temperature nor the process tracking
-       is met (design notes, sections 2.22 and 2.24).
+     - Not mended. The legs are biased at 5/9 VDD. Removing the lead chain
+       narrowed the spread across process but broke the residual row at ff
+       over mismatch, so neither the temperature nor the process tracking
+       is met after three attempts (design notes, sections 2.22, 2.24 and
+       2.26).
      - Tracking testbench, row tracking_temperature, unmet; crossing
        testbench, row crossing_residual at tt.
    * - R2-5
      - The trim range is compressed and too long.
      - minor
-     - The lead chain was cut from fourteen stages to six, but fixed logic
-       still takes most of the code-0 window at tt and ff.
-     - Window and tracking testbenches; the trim range in signoff/pending.
+     - The lead chain was cut from fourteen stages to six. Without it code 0
+       failed at every corner, but the comparator's offset then let the
+       search pick a code too short for column 0 at ff (design notes,
+       section 2.26), so the range waits on the comparator's offset.
+     - Window testbench, its printed trim code over 30 samples at each
+       corner; the trim range in signoff/pending.
    * - R2-6
      - The power-up time of the legs' bias is not shown.
      - minor

@@ -8,7 +8,8 @@ namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches measure.tcl]
-namespace import hoycs::measure::*
+source [file join $here .. benches post energy.tcl]
+namespace import hoycs::measure::* hoycs::energy::*
 
 # scratch files go outside the repository
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
@@ -237,6 +238,57 @@ test measure-energy-1.4 {source of the RC run delivers C times the final v(b)} -
 } -result 1
 
 # ----------------------------------------------------------------------------
+# idle_current
+# ----------------------------------------------------------------------------
+
+# Times in ns. CLK falls through 0.6 V at 1.0 ns and stays low. The supply
+# current ramps from 0 to -40 nA over 0 to 4 ns, so it averages -20 nA over
+# 1 to 3 ns and -30 nA over 2 to 4 ns.
+set idle [waves_of {0 0.9 1.1 4} \
+    v(clk)   {1.2 1.2 0 0} \
+    i(vvddc) {0 -9e-9 -11e-9 -40e-9}]
+
+test measure-idle-1.1 {delivered current is positive, window by window} -body {
+    list [idle_current $idle i(vvddc) 1.2 1.5e-9 2.5e-9] \
+        [idle_current $idle i(vvddc) 1.2 1.1e-9 3.1e-9] \
+        [idle_current $idle i(vvddc) 1.2 2e-9 4e-9]
+} -match near -result {20e-9 21e-9 30e-9}
+
+test measure-idle-1.2 {current into the supply counts as negative} -body {
+    set back [dict replace $idle i(vvddc) {0 9e-9 11e-9 40e-9}]
+    idle_current $back i(vvddc) 1.2 2e-9 4e-9
+} -match near -result -30e-9
+
+test measure-idle-2.1 {a falling CLK edge inside the window fails} -body {
+    idle_current $idle i(vvddc) 1.2 0.5e-9 2.5e-9
+} -returnCodes error -match glob -result {CLK has a fall edge at 1*e-9, inside the idle window from 0.5e-9 to 2.5e-9}
+
+test measure-idle-2.2 {a rising CLK edge inside the window fails} -body {
+    set rising [dict replace $idle v(clk) {0 0 1.2 1.2}]
+    idle_current $rising i(vvddc) 1.2 0.5e-9 2.5e-9
+} -returnCodes error -match glob -result {CLK has a rise edge at 1*e-9, inside the idle window from 0.5e-9 to 2.5e-9}
+
+test measure-idle-2.3 {a missing supply current fails} -body {
+    idle_current [dict remove $idle i(vvddc)] i(vvddc) 1.2 1.5e-9 2.5e-9
+} -returnCodes error -match glob -result {no column "i(vvddc)"*}
+
+test measure-idle-2.4 {a missing clock fails} -body {
+    idle_current [dict remove $idle v(clk)] i(vvddc) 1.2 1.5e-9 2.5e-9
+} -returnCodes error -match glob -result {no column "v(clk)"*}
+
+test measure-idle-2.5 {a window past the end of the run fails} -body {
+    idle_current $idle i(vvddc) 1.2 2.5e-9 4.5e-9
+} -returnCodes error -match glob -result {end time 4.5e-9 is outside*}
+
+test measure-idle-2.6 {an empty window fails} -body {
+    idle_current $idle i(vvddc) 1.2 2.5e-9 2.5e-9
+} -returnCodes error -match glob -result {integral needs start < end*}
+
+test measure-idle-2.7 {a garbled supply voltage fails} -body {
+    idle_current $idle i(vvddc) {} 1.5e-9 2.5e-9
+} -returnCodes error -result {vdd is not a number: ""}
+
+# ----------------------------------------------------------------------------
 # residual and gap
 # ----------------------------------------------------------------------------
 
@@ -284,6 +336,63 @@ test measure-gap-1.2 {enable rising before the window end gives a negative gap} 
 test measure-gap-2.1 {enable that never rises fails} -body {
     gap $window v(swg) v(wblb) 1.2 0
 } -returnCodes error -match glob -result {rise crossing 1 of level 0.6*not found*}
+
+# ----------------------------------------------------------------------------
+# flip_start
+# ----------------------------------------------------------------------------
+
+# Times in ns. CLK ramps from 0 to 1.2 V over 0.4 ns, so it rises through
+# 0.6 V at 1.1 and 6.1 ns, through 0.3 V at 1.0 and 6.0 ns, and falls
+# through 0.6 V at 3.6 ns.
+set flip_t {0 0.9 1.3 3.4 3.8 5.9 6.3 9 10}
+set clock  {0 0   1.2 1.2 0   0   1.2 1.2 1.2}
+set low    {0 0   0   0   0   0   0   0   0}
+set second {0 0   0   0   0   1.2 1.2 0   0}
+set flips [waves_of $flip_t v(clk) $clock v(iwen) $low v(dwen) $low]
+
+test measure-flip-1.1 {rising edges at mid-rail} -body {
+    list [flip_start $flips 1.2 1] [flip_start $flips 1.2 2]
+} -match near -result {1.1e-9 6.1e-9}
+
+test measure-flip-1.2 {the level follows the supply} -body {
+    flip_start $flips 1.08 1
+} -match near -result 1.08e-9
+
+test measure-flip-1.3 {enables high only around a later edge leave edge 1 alone} -body {
+    flip_start [dict replace $flips v(iwen) $second v(dwen) $second] 1.2 1
+} -match near -result 1.1e-9
+
+test measure-flip-2.1 {IWEN high at the edge fails} -body {
+    flip_start [dict replace $flips v(iwen) $second] 1.2 2
+} -returnCodes error -result {v(iwen) is high at CLK edge 2, so the write before it has not ended}
+
+test measure-flip-2.2 {DWEN high at the edge fails} -body {
+    flip_start [dict replace $flips v(dwen) $second] 1.2 2
+} -returnCodes error -result {v(dwen) is high at CLK edge 2, so the write before it has not ended}
+
+test measure-flip-2.3 {an enable exactly at mid-rail fails} -body {
+    flip_start [dict replace $flips v(dwen) {0 0 0 0 0 0.6 0.6 0 0}] 1.2 2
+} -returnCodes error -match glob -result {v(dwen) is high at CLK edge 2*}
+
+test measure-flip-2.4 {a missing IWEN fails} -body {
+    flip_start [dict remove $flips v(iwen)] 1.2 1
+} -returnCodes error -match glob -result {no column "v(iwen)"*}
+
+test measure-flip-2.5 {a missing DWEN fails} -body {
+    flip_start [dict remove $flips v(dwen)] 1.2 1
+} -returnCodes error -match glob -result {no column "v(dwen)"*}
+
+test measure-flip-2.6 {a missing clock fails} -body {
+    flip_start [dict remove $flips v(clk)] 1.2 1
+} -returnCodes error -match glob -result {no column "v(clk)"*}
+
+test measure-flip-2.7 {an edge that never comes fails} -body {
+    flip_start $flips 1.2 3
+} -returnCodes error -match glob -result {rise crossing 3 of level 0.6 *not found (2 found)}
+
+test measure-flip-2.8 {a garbled supply fails} -body {
+    flip_start $flips 1.2V 1
+} -returnCodes error -result {vdd is not a number: "1.2V"}
 
 # ----------------------------------------------------------------------------
 # bit_errors

@@ -15,19 +15,11 @@ namespace eval hoycs::crossing {
 # ------------------------------------------------------------------------------
 
 # Residual of column 0 at the end of the window that follows the given CLK
-# rising edge, and the width of that window, as a list. A write still running
-# at the edge would hold off the flip or cut its window short, so IWEN and DWEN
-# must both be low there.
+# rising edge, and the width of that window, as a list
 proc hoycs::crossing::flip_residual {waves vdd edge} {
-    ::hoycs::measure::need_number "vdd" $vdd
+    set start [flip_start $waves $vdd $edge]
     set time [column $waves time]
     set half [expr {$vdd / 2.0}]
-    set start [cross $time [column $waves v(clk)] $half rise $edge]
-    foreach name {v(iwen) v(dwen)} {
-        if {[value_at $time [column $waves $name] $start] >= $half} {
-            error "$name is high at CLK edge $edge, so the write before it has not ended"
-        }
-    }
     set residual [residual $waves v(swg0) v(wbl0) v(wblb0) $vdd $start]
     set rise [cross $time [column $waves v(swg0)] $half rise 1 $start]
     set end [::hoycs::measure::window_end $waves v(swg0) $vdd $start]

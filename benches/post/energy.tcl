@@ -3,8 +3,46 @@
 # Per-column write energy and savings of the energy testbench
 # ------------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] .. measure.tcl]
-namespace import hoycs::measure::*
+source [file join [file dirname [file normalize [info script]]] .. measure.tcl]
+
+namespace eval hoycs::energy {
+    namespace import ::hoycs::measure::*
+    namespace export idle_current
+}
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+# Average current that a supply delivers between start and end, positive when
+# it feeds the circuit. CLK must not cross VDD/2 inside the window.
+proc hoycs::energy::idle_current {waves current vdd start end} {
+    ::hoycs::measure::need_number "vdd" $vdd
+    set time [column $waves time]
+    set clock [column $waves v(clk)]
+    set supply [column $waves $current]
+    foreach edge {rise fall} {
+        if {[catch {cross $time $clock [expr {$vdd / 2.0}] $edge 1 $start} t]} {
+            if {![string match "$edge crossing*not found*" $t]} {
+                error $t
+            }
+            continue
+        }
+        if {$t <= $end} {
+            error "CLK has a $edge edge at $t, inside the idle window from $start to $end"
+        }
+    }
+    return [expr {-[integral $time $supply $start $end] / ($end - $start)}]
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+# The tests source this file for its procedures alone.
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
+namespace import hoycs::energy::* hoycs::measure::*
 
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
@@ -57,4 +95,20 @@ foreach {suffix file} {"" energy_trimmed.txt _untrimmed energy_untrimmed.txt} {
         puts [format "flip_saving%s_pct = %.4g" $suffix [expr {100 * (1 - $flip / $reference_flip)}]]
         puts [format "nonflip_saving%s_pct = %.4g" $suffix [expr {100 * (1 - $nonflip / $reference_nonflip)}]]
     }
+}
+
+# ------------------------------------------------------------------------------
+# Idle current
+# ------------------------------------------------------------------------------
+# Cycle 12 holds no write, so after its CLK falling edge column 0 idles in
+# conventional mode with both bitlines precharged. The window starts 1.4 ns
+# after that edge, when the charge the edge couples into VDDC has died away.
+set idleSettle 1.4e-9
+set idleLength 2.0e-9
+foreach {suffix file} {"" energy_trimmed.txt _untrimmed energy_untrimmed.txt} {
+    set waves [read_waves [file join $folder $file]]
+    set fall [cross [column $waves time] [column $waves v(clk)] [expr {$vdd / 2}] fall 12]
+    set start [expr {$fall + $idleSettle}]
+    set current [idle_current $waves i(vvddc) $vdd $start [expr {$start + $idleLength}]]
+    puts [format "idle_conventional%s_na = %.4g" $suffix [expr {1e9 * $current}]]
 }

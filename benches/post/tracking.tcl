@@ -79,19 +79,11 @@ proc hoycs::tracking::worst_deviation_pct {reference values} {
 }
 
 # Window of column 0 after the given CLK edge and time constant of the switch
-# copy in one run. The decay levels apply to TBL - TBLB. A write still running
-# at the edge would hold off the flip or cut its window short, so IWEN and DWEN
-# must both be low there.
+# copy in one run. The decay levels apply to TBL - TBLB.
 proc hoycs::tracking::window_and_tau {waves vdd edge high low} {
-    ::hoycs::measure::need_number "vdd" $vdd
+    set start [flip_start $waves $vdd $edge]
     set time [column $waves time]
     set half [expr {$vdd / 2.0}]
-    set start [cross $time [column $waves v(clk)] $half rise $edge]
-    foreach name {v(iwen) v(dwen)} {
-        if {[value_at $time [column $waves $name] $start] >= $half} {
-            error "$name is high at CLK edge $edge, so the write before it has not ended"
-        }
-    }
     set window [pulse_width $time [column $waves v(swg0)] $half $start]
     set difference [lmap bitLine [column $waves v(tbl)] bitLineBar [column $waves v(tblb)] {
         expr {$bitLine - $bitLineBar}

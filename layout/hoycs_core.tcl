@@ -1,0 +1,1245 @@
+# ------------------------------------------------------------------------------
+# layout/hoycs_core.tcl
+# Draws the write column and the window generator
+# ------------------------------------------------------------------------------
+
+units microns
+file mkdir build/layout
+
+# ------------------------------------------------------------------------------
+# Write column
+# ------------------------------------------------------------------------------
+
+# Grid and pitches
+set wc_grid      0.005
+set wc_pitch     0.42
+set wc_rowgap    0.25
+set wc_pad       0.64
+
+# Columns
+set wc_vddx      0.45
+set wc_px        1.45
+set wc_nwellx    2.30
+set wc_vssx      2.80
+set wc_nx        3.75
+set wc_track0    5.10
+set wc_ntracks   11
+
+# Bitline device columns, mirrored about the bitline pair
+set wc_sidevdd   0.50
+set wc_colvdd    0.85
+set wc_colgap    0.80
+set wc_blsep     1.20
+
+# Rails: name, centre from the cell edge, width
+set wc_bottom {
+    VSS   0.30  0.40
+    VDD   1.00  0.40
+}
+set wc_top {
+    VSS   0.30  0.40
+    VDD   1.00  0.40
+    IWEN  1.55  0.20
+    DWEN  1.97  0.20
+    CSEN  2.39  0.20
+    WEN   2.81  0.20
+}
+set wc_rowstart  1.55
+set wc_rowend    3.10
+
+# Rows of PMOS, NMOS, WBL side and WBLB side devices, as name kind w l
+# outer inner gate
+set wc_rows {
+    {XMP1  p 0.22 0.13 VDD   wenb  WEN}   {XMN1  n 0.15 0.13 VSS   wenb  WEN}   {} {}
+    {XMP2  p 0.15 0.13 VDD   csenb CSEN}  {XMN2  n 0.15 0.13 VSS   csenb CSEN}  {} {}
+    {XMP3  p 0.22 0.13 VDD   d1    D}     {XMN3  n 0.15 0.13 VSS   d2    D}     {} {}
+    {XMP4  p 0.22 0.13 d1    dlb   WEN}   {XMN4  n 0.15 0.13 d2    dlb   wenb}  {} {}
+    {XMP7  p 0.15 0.13 d3    dlb   wenb}  {XMN7  n 0.15 0.13 d4    dlb   WEN}   {} {}
+    {XMP5  p 0.22 0.13 VDD   dl    dlb}   {XMN5  n 0.15 0.13 VSS   dl    dlb}   {} {}
+    {XMP6  p 0.15 0.26 VDD   d3    dl}    {XMN6  n 0.15 0.26 VSS   d4    dl}
+        {XMN9  n 0.15 0.13 x    WBL  dlb}  {XMN8  n 0.15 0.13 x    WBLB dl}
+    {XMP10 p 0.15 0.13 VDD   flipb CSEN}  {XMN10 n 0.22 0.13 f1    flipb CSEN}  {} {}
+    {XMP12 p 0.22 0.13 VDD   f2    rel}   {XMN12 n 0.22 0.13 VSS   f1    rel}
+        {XMP9  p 0.15 0.13 x    WBL  dl}   {XMP8  p 0.15 0.13 x    WBLB dlb}
+    {XMP11 p 0.22 0.13 f2    flipb x}     {XMN11 n 0.22 0.13 VSS   f1    x}     {} {}
+    {XMP13 p 0.60 0.13 VDD   r1    flipb} {XMN13 n 0.15 0.13 VSS   rel   flipb} {} {}
+    {XMP14 p 0.60 0.13 r1    r2    DWEN}  {XMN14 n 0.15 0.13 VSS   rel   DWEN}  {} {}
+    {XMP15 p 0.60 0.13 r2    rel   wenb}  {XMN15 n 0.15 0.13 VSS   rel   wenb}  {} {}
+    {XMP16 p 0.15 0.13 VDD   dwb   DWEN}  {XMN16 n 0.22 0.13 w1    dwb   DWEN}  {} {}
+    {XMP17 p 0.15 0.13 VDD   dwb   WEN}   {XMN17 n 0.22 0.13 w2    w1    WEN}   {} {}
+    {XMP18 p 0.15 0.13 VDD   dwb   csenb} {XMN18 n 0.22 0.13 VSS   w2    csenb} {} {}
+    {XMP20 p 0.45 0.13 VDD   w4    dwb}   {XMN21 n 0.15 0.13 VSS   w3    dwb}   {} {}
+    {XMP19 p 0.45 0.13 VDD   w4    csenb} {XMN20 n 0.15 0.13 w3    ft    csenb} {} {}
+    {XMP21 p 0.45 0.13 w4    ft    rel}   {XMN19 n 0.30 0.13 VSS   ft    rel}   {} {}
+    {XMP22 p 0.15 0.13 VDD   ftb   ft}    {XMN22 n 0.15 0.13 VSS   ftb   ft}    {} {}
+    {XMP23 p 0.22 0.13 VDD   q1    dl}    {XMN23 n 0.15 0.13 VSS   q2    dl}    {} {}
+    {XMP24 p 0.22 0.13 q1    qb    ft}    {XMN24 n 0.15 0.13 q2    qb    ftb}   {} {}
+    {XMP27 p 0.15 0.13 q3    qb    ftb}   {XMN27 n 0.15 0.13 q4    qb    ft}    {} {}
+    {XMP25 p 0.22 0.13 VDD   q     qb}    {XMN25 n 0.15 0.13 VSS   q     qb}    {} {}
+    {XMP26 p 0.15 0.26 VDD   q3    q}     {XMN26 n 0.15 0.26 VSS   q4    q}
+        {XMP28 p 0.80 0.13 hd   WBL  qb}   {XMP29 p 0.80 0.13 hd   WBLB q}
+    {XMPH  p 1.20 0.13 VDD   hd    rel}   {XMNF  n 0.80 0.13 VSS   fd    ft}
+        {XMN28 n 0.50 0.13 fd   WBL  qb}   {XMN29 n 0.50 0.13 fd   WBLB q}
+    {XMP36 p 0.80 0.13 VDD   s1    csenb} {XMN36 n 0.15 0.13 VSS   SWG   csenb} {} {}
+    {XMP37 p 0.80 0.13 s1    s2    IWEN}  {XMN37 n 0.15 0.13 VSS   SWG   IWEN}  {} {}
+    {XMP39 p 0.30 0.13 VDD   swgb  SWG}   {XMN39 n 0.30 0.13 VSS   swgb  SWG}
+        {XMN40 n 2.00 0.13 WBL  WBLB SWG}  {}
+    {XMP38 p 0.80 0.13 s2    SWG   ft}    {XMN38 n 0.15 0.13 VSS   SWG   ft}
+        {XMP40 p 2.00 0.13 WBL  WBLB swgb} {}
+    {XMP30 p 0.30 0.13 VDD   p1    CSEN}  {XMN30 n 0.15 0.13 VSS   pre   CSEN}
+        {XMP34 p 0.40 0.13 VDD  WBL  preb} {XMP35 p 0.40 0.13 VDD  WBLB preb}
+    {XMP31 p 0.30 0.13 p1    p2    DWEN}  {XMN31 n 0.15 0.13 VSS   pre   DWEN}  {} {}
+    {XMP32 p 0.30 0.13 p2    pre   WEN}   {XMN32 n 0.15 0.13 VSS   pre   WEN}   {} {}
+    {XMP33 p 0.30 0.13 VDD   preb  pre}   {XMN33 n 0.15 0.13 VSS   preb  pre}   {} {}
+}
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc wc_snap {value} {
+    return [format %.3fum [expr {round($value / $::wc_grid) * $::wc_grid}]]
+}
+
+proc wc_paint {layer x1 y1 x2 y2} {
+    box [wc_snap $x1] [wc_snap $y1] [wc_snap $x2] [wc_snap $y2]
+    paint $layer
+}
+
+proc wc_label {name layer x1 y1 x2 y2} {
+    wc_paint $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# Device outline relative to the generator origin
+proc wc_probe {kind w l} {
+    global wc_shape
+    set key $kind/$w/$l
+    if {[info exists wc_shape($key)]} {return $wc_shape($key)}
+    load [wc_devcell $kind $w $l]
+    box 0 0 0 0
+    sg13g2::sg13_lv_${kind}mos_draw [wc_params $kind $w $l]
+    box -5um -5um 5um 5um
+    set shape [dict create]
+    foreach {item layer} [list diffc ${kind}diffc gate polycont chan ${kind}mos \
+            diff ${kind}diff poly poly] {
+        select clear
+        select area $layer
+        dict set shape $item [select bbox]
+    }
+    select clear
+    set wc_shape($key) $shape
+    return $shape
+}
+
+proc wc_devcell {kind w l} {
+    return [string map {. p} hoycs_wrcol_${kind}mos_w${w}_l${l}]
+}
+
+proc wc_params {kind w l} {
+    return [dict merge [sg13g2::sg13_lv_${kind}mos_defaults] \
+        [list w $w l $l m 1 nf 1 topc 1 botc 0 guard 0 doports 0 \
+             viasrc 0 viadrn 0 viagate 0]]
+}
+
+# Device with its channel centred on (x, y); returns terminal geometry.
+# The kit's generators draw at the origin of the edit cell, so each size is
+# drawn once in its own cell and placed as an instance.
+proc wc_device {kind w l x y} {
+    set shape [wc_probe $kind $w $l]
+    lassign [dict get $shape chan] cx1 cy1 cx2 cy2
+    set ox [expr {$x - ($cx1 + $cx2) / 2.0}]
+    set oy [expr {$y - ($cy1 + $cy2) / 2.0}]
+    box [wc_snap $ox] [wc_snap $oy] [wc_snap $ox] [wc_snap $oy]
+    getcell [wc_devcell $kind $w $l] child 0 0
+    lassign [dict get $shape diffc] dx1 dy1 dx2 dy2
+    lassign [dict get $shape gate] gx1 gy1 gx2 gy2
+    return [dict create \
+        left   [expr {$ox + $dx1 + 0.08}] \
+        right  [expr {$ox + $dx2 - 0.08}] \
+        cbot   [expr {$oy + $dy1}] \
+        ctop   [expr {$oy + $dy2}] \
+        gy     [expr {$oy + ($gy1 + $gy2) / 2.0}]]
+}
+
+# Via stack from a Metal1 strip to a Metal3 line, its Metal2 pad running
+# right, left or upright (between the bitlines)
+proc wc_stack {x y pad} {
+    wc_paint via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    wc_paint via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    switch $pad {
+        right   {wc_paint metal2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + $::wc_pad}] [expr {$y + 0.1}]}
+        left    {wc_paint metal2 [expr {$x - $::wc_pad}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]}
+        upright {wc_paint metal2 [expr {$x - 0.145}] [expr {$y - 0.3}] [expr {$x + 0.145}] [expr {$y + 0.3}]}
+    }
+}
+
+# Metal1 strip over a contact span and a via, grown away from the gate
+proc wc_strip {x c1 c2 y up} {
+    set low  [expr {min($c1, $y - 0.11)}]
+    set high [expr {max($c2, $y + 0.11)}]
+    if {$high - $low < 0.32} {
+        if {$up} {set high [expr {$low + 0.32}]} else {set low [expr {$high - 0.32}]}
+    }
+    wc_paint metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+    return [list $low $high]
+}
+
+# Via stack from a Metal1 rail strip to a Metal3 rail
+proc wc_railvia {x y} {
+    wc_paint via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    wc_paint via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    wc_paint metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# ------------------------------------------------------------------------------
+# Row placement
+# ------------------------------------------------------------------------------
+
+# Place one row of devices with their Metal3 line slots and return the
+# row's top extent. Each entry is {spec x rail role}, where rail is the x of
+# the supply strip for a VDD or VSS outer terminal and role is logic, wbl
+# (bitline on the right), wblb (bitline on the left) or switch.
+proc wc_row {entries bottom} {
+    global wc_pitch wc_lines
+    set below 0.0
+    set above 0.0
+    set gatenets {}
+    set diffnets {}
+    foreach entry $entries {
+        lassign $entry spec
+        lassign $spec name kind w l outer inner gate
+        set shape [wc_probe $kind $w $l]
+        lassign [dict get $shape chan] cx1 cy1 cx2 cy2
+        lassign [dict get $shape poly] px1 py1 px2 py2
+        lassign [dict get $shape diff] fx1 fy1 fx2 fy2
+        set mid [expr {($cy1 + $cy2) / 2.0}]
+        set below [expr {max($below, $mid - min($py1, $fy1))}]
+        set above [expr {max($above, max($py2, $fy2) - $mid)}]
+        if {$gate ni $gatenets} {lappend gatenets $gate}
+        foreach net [list $outer $inner] {
+            if {$net ni {VDD VSS WBL WBLB} && $net ni $diffnets} {lappend diffnets $net}
+        }
+    }
+    foreach net $gatenets {
+        if {$net in $diffnets} {error "wc_row: $net is both gate and diffusion"}
+    }
+
+    # Devices
+    set ndiff [llength $diffnets]
+    set below [expr {max($below, 0.3, ($ndiff - 1) * $wc_pitch + 0.40)}]
+    set yc [expr {$bottom + $below}]
+    set shapes {}
+    set topgate $yc
+    foreach entry $entries {
+        lassign $entry spec x rail role
+        lassign $spec name kind w l
+        set term [wc_device $kind $w $l $x $yc]
+        lappend shapes [list $spec $term $rail $role]
+        set topgate [expr {max($topgate, [dict get $term gy])}]
+    }
+
+    # Line slots
+    # The first diffusion slot sits 60 nm below the channel centre, so that
+    # its via keeps Metal1 spacing to the gate contact of a 0.15 um device.
+    set slot [dict create]
+    set i 0
+    foreach net $diffnets {
+        dict set slot $net [expr {$yc - 0.06 - $i * $wc_pitch}]
+        incr i
+    }
+    set gbase [expr {max($topgate, $yc - 0.06 + $wc_pitch)}]
+    set i 0
+    foreach net $gatenets {
+        dict set slot $net [expr {$gbase + $i * $wc_pitch}]
+        incr i
+    }
+
+    # Terminals
+    set top [expr {$yc + $above}]
+    set low [expr {$yc - $below}]
+    foreach item $shapes {
+        lassign $item spec term rail role
+        lassign $spec name kind w l outer inner gate
+        set cbot [dict get $term cbot]
+        set ctop [dict get $term ctop]
+        set left [dict get $term left]
+        set right [dict get $term right]
+        if {$role eq "wblb"} {
+            set pins [list $outer $right $inner $left]
+        } else {
+            set pins [list $outer $left $inner $right]
+        }
+        set pad [dict get {logic right wbl left wblb right switch upright} $role]
+        foreach {net xt} $pins {
+            if {$net in {VDD VSS}} {
+                wc_paint metal1 [expr {min($rail, $xt) - 0.13}] $cbot [expr {max($rail, $xt) + 0.13}] [expr {max($ctop, $cbot + 0.16)}]
+                continue
+            }
+            if {$net in {WBL WBLB}} {
+                lappend ::wc_bitterm [list $net $xt $cbot $ctop $role]
+                continue
+            }
+            set y [dict get $slot $net]
+            lassign [wc_strip $xt $cbot $ctop $y 0] s1 s2
+            wc_stack $xt $y $pad
+            lappend wc_lines($net) [list $xt $y]
+            set low [expr {min($low, $s1)}]
+        }
+        set y [dict get $slot $gate]
+        set gx [expr {([dict get $term left] + [dict get $term right]) / 2.0}]
+        set gy [dict get $term gy]
+        lassign [wc_strip $gx [expr {$gy - 0.08}] [expr {$gy + 0.08}] $y 1] s1 s2
+        wc_stack $gx $y $pad
+        lappend wc_lines($gate) [list $gx $y]
+        set top [expr {max($top, $s2)}]
+    }
+    foreach net [dict keys $slot] {
+        set top [expr {max($top, [dict get $slot $net] + 0.145)}]
+        set low [expr {min($low, [dict get $slot $net] - 0.145)}]
+    }
+    if {$low < $bottom - 0.001} {error "wc_row: row below its bottom by [expr {$bottom - $low}]"}
+    return $top
+}
+
+# ------------------------------------------------------------------------------
+# Write column cell
+# ------------------------------------------------------------------------------
+
+proc wc_draw {} {
+    global wc_rows wc_bottom wc_top wc_lines wc_pitch wc_rowgap wc_rowstart wc_rowend
+    global wc_vddx wc_px wc_nwellx wc_vssx wc_nx wc_track0 wc_ntracks
+    global wc_sidevdd wc_colvdd wc_colgap wc_blsep
+    array unset wc_lines
+    set ::wc_bitterm {}
+
+    # Columns right of the tracks
+    set leftvdd  [expr {$wc_track0 + ($wc_ntracks - 1) * $wc_pitch + $wc_sidevdd}]
+    set leftx    [expr {$leftvdd + $wc_colvdd}]
+    set wbl      [expr {$leftx + $wc_colgap}]
+    set wblb     [expr {$wbl + $wc_blsep}]
+    set center   [expr {($wbl + $wblb) / 2.0}]
+    set rightx   [expr {$wblb + $wc_colgap}]
+    set rightvdd [expr {$rightx + $wc_colvdd}]
+    set width    [expr {$rightvdd + 0.55}]
+
+    # Device outlines, taken before the cell is opened
+    foreach spec $wc_rows {
+        if {$spec ne ""} {wc_probe {*}[lrange $spec 1 3]}
+    }
+    load hoycs_wrcol
+    box -1um -1um 100um 200um
+    select area
+    delete
+
+    # Rows
+    # The bitline devices change well from row to row, so a change of well
+    # gets extra space and each PMOS run its own NWell.
+    set y $wc_rowstart
+    set well ""
+    set welltop 0.0
+    set wells {}
+    foreach {pdev ndev ldev rdev} $wc_rows {
+        set entries [list [list $pdev $wc_px $wc_vddx logic]]
+        if {$ndev ne ""} {lappend entries [list $ndev $wc_nx $wc_vssx logic]}
+        set kind ""
+        if {$ldev ne ""} {
+            lassign $ldev name kind w l outer inner
+            if {$outer eq "WBL" && $inner eq "WBLB"} {
+                lappend entries [list $ldev $center "" switch]
+            } else {
+                lappend entries [list $ldev $leftx $leftvdd wbl]
+            }
+            if {$well ne "" && $kind ne $well} {set y [expr {max($y, $welltop + 0.7)}]}
+        }
+        if {$rdev ne ""} {lappend entries [list $rdev $rightx $rightvdd wblb]}
+        set top [wc_row $entries $y]
+        if {$kind ne ""} {
+            if {$kind eq "p" && $well ne "p"} {lappend wells [list $y $top]}
+            if {$kind eq "p"} {lset wells end 1 $top}
+            set well $kind
+            set welltop $top
+        }
+        set y [expr {$top + $wc_rowgap}]
+    }
+    set height [expr {$y + $wc_rowend}]
+
+    # Track assignment, lowest free track from the left
+    set spans {}
+    foreach net [array names wc_lines] {
+        if {$net in {WBL WBLB}} continue
+        set ys {}
+        foreach line $wc_lines($net) {lappend ys [lindex $line 1]}
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        if {$net eq "D"} {set low 0.145}
+        foreach {rail offset w} $wc_top {
+            if {$rail eq $net} {set high [expr {$height - $offset}]}
+        }
+        lappend spans [list $net $low $high]
+    }
+    set ends {}
+    set track [dict create]
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net low high
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] > $low - 0.6} {incr k}
+        if {$k == [llength $ends]} {lappend ends $high} else {lset ends $k $high}
+        dict set track $net [list [expr {$wc_track0 + $k * $wc_pitch}] $low $high]
+    }
+    if {[llength $ends] > $wc_ntracks} {error "wc_draw: [llength $ends] tracks needed, $wc_ntracks drawn"}
+
+    # Tracks and lines
+    foreach net [dict keys $track] {
+        lassign [dict get $track $net] x low high
+        set grow [expr {max(0.145, 0.38 - ($high - $low) / 2.0)}]
+        wc_paint metal2 [expr {$x - 0.1}] [expr {$low - $grow}] [expr {$x + 0.1}] [expr {$high + $grow}]
+        foreach line $wc_lines($net) {
+            lassign $line xt yt
+            lappend byline($yt) $xt
+        }
+        foreach yt [array names byline] {
+            set xs [concat $byline($yt) $x]
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
+            # A line that ends on the switch runs on past WBLB, so both
+            # bitlines see the same crossings.
+            if {$x2 > $wbl && $x2 < $wblb} {set x2 [expr {$wblb + 0.35}]}
+            wc_paint metal3 $x1 [expr {$yt - 0.1}] $x2 [expr {$yt + 0.1}]
+            wc_paint via2 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+        }
+        array unset byline
+        foreach {rail offset w} $wc_top {
+            if {$rail ne $net} continue
+            set yr [expr {$height - $offset}]
+            wc_paint via2 [expr {$x - 0.1}] [expr {$yr - 0.1}] [expr {$x + 0.1}] [expr {$yr + 0.1}]
+        }
+    }
+    lassign [dict get $track D] x
+    wc_label D metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.3
+    lassign [dict get $track SWG] x low high
+    wc_label SWG metal2 [expr {$x - 0.1}] [expr {$high - 0.3}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+
+    # Bitlines
+    foreach {net x} [list WBL $wbl WBLB $wblb] {
+        wc_label $net metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height
+    }
+    foreach term $::wc_bitterm {
+        lassign $term net xt cbot ctop role
+        set x [expr {$net eq "WBL" ? $wbl : $wblb}]
+        wc_paint metal1 [expr {min($x, $xt) - 0.13}] $cbot [expr {max($x, $xt) + 0.13}] $ctop
+        set mid [expr {($cbot + $ctop) / 2.0}]
+        set half [expr {max(0.1, ($ctop - $cbot) / 2.0 - 0.06)}]
+        wc_paint metal1 [expr {$x - 0.15}] [expr {$mid - $half - 0.06}] [expr {$x + 0.15}] [expr {$mid + $half + 0.06}]
+        wc_paint via1 [expr {$x - 0.1}] [expr {$mid - $half}] [expr {$x + 0.1}] [expr {$mid + $half}]
+    }
+
+    # Wells and taps
+    wc_paint nwell 0 0 $wc_nwellx $height
+    wc_paint ntap [expr {$wc_vddx - 0.15}] 0.3 [expr {$wc_vddx + 0.15}] [expr {$height - 0.3}]
+    wc_paint ntapc [expr {$wc_vddx - 0.08}] 0.37 [expr {$wc_vddx + 0.08}] [expr {$height - 0.37}]
+    wc_paint ptap [expr {$wc_vssx - 0.15}] 0.3 [expr {$wc_vssx + 0.15}] [expr {$height - 0.3}]
+    wc_paint ptapc [expr {$wc_vssx - 0.08}] 0.37 [expr {$wc_vssx + 0.08}] [expr {$height - 0.37}]
+    foreach block $wells {
+        lassign $block low high
+        wc_paint nwell [expr {$leftvdd - 0.45}] $low $width $high
+        foreach x [list $leftvdd $rightvdd] {
+            wc_paint ntap [expr {$x - 0.15}] [expr {$low + 0.3}] [expr {$x + 0.15}] [expr {$high - 0.3}]
+            wc_paint ntapc [expr {$x - 0.08}] [expr {$low + 0.37}] [expr {$x + 0.08}] [expr {$high - 0.37}]
+        }
+    }
+    foreach x [list $wc_vddx $wc_vssx $leftvdd $rightvdd] {
+        wc_paint metal1 [expr {$x - 0.17}] 0.1 [expr {$x + 0.17}] [expr {$height - 0.1}]
+    }
+
+    # Rails
+    foreach {net offset w} $wc_bottom {
+        wc_paint metal3 0 [expr {$offset - $w / 2.0}] $width [expr {$offset + $w / 2.0}]
+        wc_railvia [expr {$net eq "VDD" ? $wc_vddx : $wc_vssx}] $offset
+        if {$net eq "VDD"} {
+            wc_railvia $leftvdd $offset
+            wc_railvia $rightvdd $offset
+        }
+    }
+    foreach {net offset w} $wc_top {
+        set yr [expr {$height - $offset}]
+        wc_label $net metal3 0 [expr {$yr - $w / 2.0}] $width [expr {$yr + $w / 2.0}]
+        if {$net in {VDD VSS}} {
+            wc_railvia [expr {$net eq "VDD" ? $wc_vddx : $wc_vssx}] $yr
+        }
+        if {$net eq "VDD"} {
+            wc_railvia $leftvdd $yr
+            wc_railvia $rightvdd $yr
+        }
+    }
+
+    puts "hoycs_wrcol: [format %.2f $width] x [format %.2f $height] um, [llength $ends] tracks"
+    set here [pwd]
+    cd build/layout
+    foreach child [cellname list children hoycs_wrcol] {
+        load $child
+        save $child
+    }
+    load hoycs_wrcol
+    save hoycs_wrcol
+    gds write hoycs_wrcol
+    cd $here
+}
+
+wc_draw
+
+# ----------------------------------------------------------------------------
+# Window generator
+# ----------------------------------------------------------------------------
+
+# Grid of the device rows (um)
+set pg_pitch      2.2
+set pg_arm        0.75
+set pg_track      0.6
+set pg_rail       0.3
+set pg_jog        0.75
+set pg_clear      10.0
+
+# ----------------------------------------------------------------------------
+# Drawing primitives
+# ----------------------------------------------------------------------------
+
+proc pg_um {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc pg_rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    box values [pg_um $x1]um [pg_um $y1]um [pg_um $x2]um [pg_um $y2]um
+    paint $layer
+}
+
+proc pg_via1 {x y} {
+    pg_rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    pg_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    pg_rect via1   [expr {$x - 0.1}]  [expr {$y - 0.1}]  [expr {$x + 0.1}]  [expr {$y + 0.1}]
+}
+
+proc pg_via2 {x y} {
+    pg_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    pg_rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    pg_rect via2   [expr {$x - 0.1}]  [expr {$y - 0.1}]  [expr {$x + 0.1}]  [expr {$y + 0.1}]
+}
+
+# Via stack between two metals, with pads large enough for the area rule
+proc pg_stack {x y lower upper} {
+    set cuts {via1 via2 via3 via4}
+    for {set metal $lower} {$metal <= $upper} {incr metal} {
+        pg_rect metal$metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    for {set metal $lower} {$metal < $upper} {incr metal} {
+        pg_rect [lindex $cuts [expr {$metal - 1}]] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+proc pg_hwire {layer x1 x2 y} {
+    pg_rect $layer $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+}
+
+proc pg_vwire {layer x y1 y2} {
+    pg_rect $layer [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
+
+proc pg_pin {name layer x y} {
+    box values [pg_um [expr {$x - 0.1}]]um [pg_um [expr {$y - 0.1}]]um \
+        [pg_um [expr {$x + 0.1}]]um [pg_um [expr {$y + 0.1}]]um
+    label $name c $layer
+    port make
+}
+
+proc pg_bbox {layers} {
+    global pg_clear
+    box values -${pg_clear}um -${pg_clear}um ${pg_clear}um ${pg_clear}um
+    select clear
+    select area $layers
+    set found [select bbox]
+    select clear
+    return $found
+}
+
+# The kit's generators always draw at the origin, so each device is drawn
+# there and moved to its place in one step. Nothing else may lie within
+# pg_clear of the origin, and a move in two steps would drag along whatever
+# the device crosses on the way.
+proc pg_generate {kind w l gate_side} {
+    set params [dict create w $w l $l doports 0 viasrc 0 viadrn 0 viagate 0]
+    if {$gate_side eq "top"} {
+        dict set params topc 1
+        dict set params botc 0
+    } else {
+        dict set params topc 0
+        dict set params botc 1
+    }
+    box values 0 0 0 0
+    if {$kind eq "n"} {
+        sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] $params]
+        return ndc
+    }
+    sg13g2::sg13_lv_pmos_draw [dict merge [sg13g2::sg13_lv_pmos_defaults] $params]
+    return pdc
+}
+
+proc pg_move {dx dy} {
+    global pg_clear
+    box values -${pg_clear}um -${pg_clear}um ${pg_clear}um ${pg_clear}um
+    select clear
+    select area
+    box values 0 0 0 0
+    move to [pg_um $dx]um [pg_um $dy]um
+    select clear
+}
+
+# One device, gate centred on x, gate contact edge at ygate
+proc pg_mos {kind w l x ygate gate_side} {
+    set contact [pg_generate $kind $w $l $gate_side]
+    lassign [pg_bbox $contact] cx1 cy1 cx2 cy2
+    lassign [pg_bbox pc] gx1 gy1 gx2 gy2
+    set gx [expr {($gx1 + $gx2) / 2.0}]
+    if {$gate_side eq "top"} {set edge $gy1} else {set edge $gy2}
+    set dx [expr {$x - $gx}]
+    set dy [expr {$ygate - $edge}]
+    pg_move $dx $dy
+    return [dict create \
+        drain  [expr {$cx1 + 0.08 + $dx}] \
+        source [expr {$cx2 - 0.08 + $dx}] \
+        ylow   [expr {$cy1 + $dy}] \
+        yhigh  [expr {$cy2 + $dy}] \
+        gate   $x \
+        gy1    [expr {$gy1 + $dy}] \
+        gy2    [expr {$gy2 + $dy}]]
+}
+
+# ----------------------------------------------------------------------------
+# Rows and channel
+# ----------------------------------------------------------------------------
+
+# A row holds devices {name kind w l drain gate source column}. The N row
+# has its gates up to the channel and its rail below, the P row is mirrored.
+proc pg_rowheight {devices} {
+    set height 0.3
+    foreach device $devices {
+        set w [lindex $device 2]
+        if {$w > $height} {set height $w}
+    }
+    return $height
+}
+
+proc pg_stub {net x y side} {
+    global pg_stubs
+    lappend pg_stubs [list $net [expr {double($x)}] $y $side]
+}
+
+# Stub columns of a row, before its height is known
+proc pg_plan {devices side x0 rail} {
+    global pg_pitch pg_arm
+    foreach device $devices {
+        lassign $device name kind w l drain gate source column
+        set x [expr {$x0 + $column * $pg_pitch}]
+        foreach {net offset} [list $gate 0 $drain -$pg_arm $source $pg_arm] {
+            if {$net ne $rail} {pg_stub $net [expr {$x + $offset}] 0 $side}
+        }
+    }
+}
+
+proc pg_row {devices side x0 ygate yjog yrail rail} {
+    global pg_pitch pg_arm
+    if {$side eq "n"} {
+        set gate_side top
+        set sign 1.0
+    } else {
+        set gate_side bottom
+        set sign -1.0
+    }
+    set xmin 1e9
+    set xmax -1e9
+    foreach device $devices {
+        lassign $device name kind w l drain gate source column
+        set x [expr {$x0 + $column * $pg_pitch}]
+        set xmin [expr {min($xmin, $x - $pg_pitch / 2.0)}]
+        set xmax [expr {max($xmax, $x + $pg_pitch / 2.0)}]
+        set geometry [pg_mos $kind $w $l $x $ygate $gate_side]
+        set yfar [expr {$side eq "n" ? [dict get $geometry ylow] : [dict get $geometry yhigh]}]
+
+        # Gate contact and via
+        set gy1 [dict get $geometry gy1]
+        set gy2 [dict get $geometry gy2]
+        if {$side eq "n"} {
+            pg_rect metal1 [expr {$x - 0.13}] $gy1 [expr {$x + 0.13}] [expr {$gy1 + 0.32}]
+            set yvia [expr {$gy1 + 0.16}]
+        } else {
+            pg_rect metal1 [expr {$x - 0.13}] [expr {$gy2 - 0.32}] [expr {$x + 0.13}] $gy2
+            set yvia [expr {$gy2 - 0.16}]
+        }
+        pg_via1 $x $yvia
+        if {$gate eq $rail} {
+            # A dummy's gate runs over the device to the rail
+            pg_vwire metal2 $x $yvia $yrail
+            pg_via1 $x $yrail
+        } else {
+            pg_stub $gate $x $yvia $side
+        }
+
+        # Drain and source strips
+        foreach {terminal net offset} [list drain $drain -$pg_arm source $source $pg_arm] {
+            set xc [dict get $geometry $terminal]
+            if {$net eq $rail} {
+                pg_rect metal1 [expr {$xc - 0.13}] $yfar [expr {$xc + 0.13}] $yrail
+                continue
+            }
+            set xstub [expr {$x + $offset}]
+            pg_rect metal1 [expr {$xc - 0.13}] $yfar [expr {$xc + 0.13}] [expr {$yjog - 0.15 * $sign}]
+            pg_rect metal1 $xc [expr {$yjog - 0.15}] $xstub [expr {$yjog + 0.15}]
+            pg_via1 $xstub $yjog
+            pg_stub $net $xstub $yjog $side
+        }
+    }
+    return [list $xmin $xmax]
+}
+
+# Supply rail over a row of taps
+proc pg_supply {kind x1 x2 y} {
+    global pg_rail
+    pg_rect metal1 $x1 [expr {$y - $pg_rail}] $x2 [expr {$y + $pg_rail}]
+    if {$kind eq "n"} {
+        pg_rect psd [expr {$x1 + 0.2}] [expr {$y - 0.15}] [expr {$x2 - 0.2}] [expr {$y + 0.15}]
+        pg_rect psc [expr {$x1 + 0.3}] [expr {$y - 0.08}] [expr {$x2 - 0.3}] [expr {$y + 0.08}]
+    } else {
+        pg_rect nsd [expr {$x1 + 0.2}] [expr {$y - 0.15}] [expr {$x2 - 0.2}] [expr {$y + 0.15}]
+        pg_rect nsc [expr {$x1 + 0.3}] [expr {$y - 0.08}] [expr {$x2 - 0.3}] [expr {$y + 0.08}]
+    }
+}
+
+# Give every net of the channel one horizontal Metal3 track. A column that
+# holds a P stub and an N stub of two nets puts the P net's track higher
+# (constrained left edge). extra holds {net x} spans the track must reach.
+proc pg_tracks {extra} {
+    global pg_stubs pg_track
+    array set left {}
+    array set right {}
+    array set above {}
+    array set column {}
+    foreach stub $pg_stubs {
+        lassign $stub net x y side
+        lappend column($x) [list $net $side]
+    }
+    foreach item [concat $pg_stubs $extra] {
+        lassign $item net x
+        if {![info exists left($net)]} {
+            set left($net) $x
+            set right($net) $x
+            set above($net) {}
+        }
+        set left($net) [expr {min($left($net), $x)}]
+        set right($net) [expr {max($right($net), $x)}]
+    }
+    # A track with a single column is stretched to meet the Metal3 area rule
+    foreach net [array names left] {
+        set right($net) [expr {max($right($net), $left($net) + 0.6)}]
+    }
+    foreach x [array names column] {
+        foreach upper $column($x) {
+            foreach lower $column($x) {
+                lassign $upper pnet pside
+                lassign $lower nnet nside
+                if {$pside eq "p" && $nside eq "n" && $pnet ne $nnet} {
+                    lappend above($nnet) $pnet
+                }
+            }
+        }
+    }
+
+    set nets [lsort [array names left]]
+    set placed {}
+    set track 0
+    array set result {}
+    while {[llength $placed] < [llength $nets]} {
+        set ready {}
+        foreach net $nets {
+            if {[lsearch -exact $placed $net] >= 0} continue
+            set free 1
+            foreach upper $above($net) {
+                if {![info exists result($upper)]} {set free 0}
+            }
+            if {$free} {lappend ready [list $net $left($net)]}
+        }
+        set reach -1e9
+        set added {}
+        foreach item [lsort -real -index 1 $ready] {
+            set net [lindex $item 0]
+            if {$left($net) > $reach + 0.55} {
+                lappend added $net
+                set reach $right($net)
+            }
+        }
+        if {[llength $added] == 0} {
+            error "pg_tracks: cyclic column constraint among [lsort [array names above]]"
+        }
+        foreach net $added {
+            set result($net) [list $track $left($net) $right($net)]
+            lappend placed $net
+        }
+        incr track
+    }
+    return [array get result]
+}
+
+# Tracks from ytop down, stubs to their tracks
+proc pg_channel {tracks ytop} {
+    global pg_stubs pg_track
+    array set plan $tracks
+    array set level {}
+    foreach net [array names plan] {
+        lassign $plan($net) track x1 x2
+        set y [expr {$ytop - $track * $pg_track}]
+        set level($net) $y
+        pg_rect metal3 [expr {$x1 - 0.15}] [expr {$y - 0.1}] [expr {$x2 + 0.15}] [expr {$y + 0.1}]
+    }
+    foreach stub $pg_stubs {
+        lassign $stub net x y side
+        pg_vwire metal2 $x $y $level($net)
+        pg_via2 $x $level($net)
+    }
+    return [array get level]
+}
+
+proc pg_count {tracks} {
+    set deepest -1
+    foreach {net plan} $tracks {
+        set deepest [expr {max($deepest, [lindex $plan 0])}]
+    }
+    return [expr {$deepest + 1}]
+}
+
+# Two rows facing one channel
+proc pg_block {prow nrow extra x0} {
+    global pg_stubs pg_track pg_rail pg_jog
+    set pg_stubs {}
+
+    # N row above its VSS rail at y = 0
+    set nheight [pg_rowheight $nrow]
+    set yvss 0.0
+    set ynjog [expr {$yvss + $pg_jog}]
+    set yngate [expr {$ynjog + 0.45 + $nheight + 0.14}]
+    set nspan [pg_row $nrow n $x0 $yngate $ynjog $yvss VSS]
+
+    # Channel sized from the stub columns of both rows
+    set drawn $pg_stubs
+    pg_plan $prow p $x0 VDD
+    set tracks [pg_tracks $extra]
+    set count [pg_count $tracks]
+    set pg_stubs $drawn
+
+    # P row above the channel
+    set pheight [pg_rowheight $prow]
+    set ybottom [expr {$yngate + 0.16 + 0.6}]
+    set ytop [expr {$ybottom + ($count - 1) * $pg_track}]
+    set ypgate [expr {$ytop + 0.6 + 0.16}]
+    set ypjog [expr {$ypgate + 0.45 + $pheight + 0.14}]
+    set yvdd [expr {$ypjog + $pg_jog}]
+    set pspan [pg_row $prow p $x0 $ypgate $ypjog $yvdd VDD]
+    set levels [pg_channel $tracks $ytop]
+
+    set x1 [expr {min([lindex $nspan 0], [lindex $pspan 0])}]
+    set x2 [expr {max([lindex $nspan 1], [lindex $pspan 1])}]
+    pg_supply n $x1 $x2 $yvss
+    pg_supply p $x1 $x2 $yvdd
+    pg_rect nwell [expr {$x1 - 0.1}] [expr {$ypgate - 0.5}] [expr {$x2 + 0.1}] [expr {$yvdd + 0.7}]
+    return [dict create levels $levels tracks $tracks yvss $yvss yvdd $yvdd \
+        x1 $x1 x2 $x2 ytop $ytop ybottom $ybottom]
+}
+
+proc pg_shift {} {
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    box values [pg_um [expr {$x1 - 1}]]um [pg_um [expr {$y1 - 1}]]um \
+        [pg_um [expr {$x2 + 1}]]um [pg_um [expr {$y2 + 1}]]um
+    select clear
+    select area
+    box values 0 0 0 0
+    move to [pg_um [expr {-$x1}]]um [pg_um [expr {-$y1}]]um
+    select clear
+    return [list $x1 $y1]
+}
+
+proc pg_write {cell} {
+    file mkdir build/layout
+    cellname filepath $cell build/layout
+    writeall force $cell
+    gds write build/layout/$cell.gds
+}
+
+proc pg_fresh {cell} {
+    load $cell
+    box values -2000um -2000um 2000um 2000um
+    select clear
+    select area
+    delete
+    select clear
+}
+
+# ----------------------------------------------------------------------------
+# hoycs_delay
+# ----------------------------------------------------------------------------
+
+# Starving legs in one row between two dummies, every one drawn alike
+set pg_delay_nrow {
+    {dummy_outer  n 0.3  0.13 VSS      VSS     VSS      20}
+    {XMN4         n 0.3  0.13 sink     VBN     VSS      19}
+    {XMN5         n 0.3  0.13 legb     VBN     VSS      18}
+    {XMN6         n 0.3  0.13 legc     VBN     VSS      17}
+    {XMN7         n 0.3  0.13 legc     VBN     VSS      16}
+    {XMN8         n 0.3  0.13 legc     VBN     VSS      15}
+    {XMN9         n 0.3  0.13 legbc    VBN     VSS      14}
+    {XMN10        n 0.3  0.13 legbc    VBN     VSS      13}
+    {XMN11        n 0.3  0.13 legbc    VBN     VSS      12}
+    {dummy_inner  n 0.3  0.13 VSS      VSS     VSS      11}
+    {XMN12        n 0.6  0.13 sink     trim1b  legb     10}
+    {XMN13        n 1.2  0.13 sink     trim2b  legc     9}
+    {XMN14        n 1.2  0.13 sink     trim2b  legbcmid 8}
+    {XMN15        n 1.2  0.13 legbcmid trim1b  legbc    7}
+    {XMN1         n 0.6  0.13 ramp     IN      sink     6}
+    {XMN2         n 0.3  0.3  VSS      ramp    VSS      5}
+    {XMN3         n 0.3  0.3  VSS      trimcap VSS      4}
+    {XMN16        n 0.4  0.13 OUT      ramp    VSS      3}
+    {XMN17        n 0.15 0.13 trim0b   TRIM0   VSS      2}
+    {XMN18        n 0.15 0.13 trim1b   TRIM1   VSS      1}
+    {XMN19        n 0.15 0.13 trim2b   TRIM2   VSS      0}
+}
+
+set pg_delay_prow {
+    {XMP1         p 0.5  0.13 ramp     IN      VDD      6}
+    {XMP2         p 0.3  0.13 ramp     trim0b  trimcap  4}
+    {XMP3         p 0.6  0.13 OUT      ramp    VDD      3}
+    {XMP4         p 0.15 0.13 trim0b   TRIM0   VDD      2}
+    {XMP5         p 0.15 0.13 trim1b   TRIM1   VDD      1}
+    {XMP6         p 0.15 0.13 trim2b   TRIM2   VDD      0}
+}
+
+set pg_delay_ports {IN OUT TRIM0 TRIM1 TRIM2 VBN}
+
+proc pg_delay {} {
+    global pg_delay_nrow pg_delay_prow pg_delay_ports pg_pitch pg_delay_pins pg_delay_size
+    pg_fresh hoycs_delay
+
+    # Rows start clear of the origin, where the generators draw
+    set x0 20.0
+    set edge [expr {$x0 - $pg_pitch / 2.0}]
+    set extra {}
+    foreach port $pg_delay_ports {lappend extra [list $port $edge]}
+    set block [pg_block $pg_delay_prow $pg_delay_nrow $extra $x0]
+    array set level [dict get $block levels]
+
+    # Ports at the left edge
+    foreach port $pg_delay_ports {
+        pg_pin $port metal3 $edge $level($port)
+    }
+    pg_pin VDD metal1 [expr {$edge + 0.3}] [dict get $block yvdd]
+    pg_pin VSS metal1 [expr {$edge + 0.3}] [dict get $block yvss]
+
+    lassign [pg_shift] dx dy
+    select top cell
+    set pg_delay_size [lrange [select bbox] 2 3]
+    select clear
+    array unset pg_delay_pins
+    foreach port $pg_delay_ports {
+        set pg_delay_pins($port) [list [expr {$edge - $dx}] [expr {$level($port) - $dy}]]
+    }
+    set pg_delay_pins(VDD) [list [expr {$edge - $dx}] [expr {[dict get $block yvdd] - $dy}]]
+    set pg_delay_pins(VSS) [list [expr {$edge - $dx}] [expr {[dict get $block yvss] - $dy}]]
+    pg_write hoycs_delay
+}
+
+
+# ----------------------------------------------------------------------------
+# hoycs_pgen
+# ----------------------------------------------------------------------------
+
+set pg_pgen_nrow {
+    {XMN2   n 0.8  0.13 iwenb    WACT     iwen1    0}
+    {XMN3   n 0.8  0.13 iwen1    second   VSS      1}
+    {XMN4   n 1.5  0.13 IWEN     iwenb    VSS      2}
+    {XMN7   n 0.9  0.13 dwenb    IWEN     dwen1    3}
+    {XMN8   n 0.9  0.13 dwen1    WACT     VSS      4}
+    {XMN9   n 2.2  0.13 DWEN     dwenb    VSS      5}
+    {XMN10  n 0.15 0.13 write1   DWEN     VSS      6}
+    {XMN11  n 0.15 0.13 write2   write1   VSS      7}
+    {XMN12  n 0.15 0.4  write3   write2   VSS      8}
+    {XMN13  n 0.15 0.4  write4   write3   VSS      9}
+    {XMN14  n 0.15 0.4  write5   write4   VSS      10}
+    {XMN15  n 0.15 0.4  write6   write5   VSS      11}
+    {XMN16  n 0.3  0.13 wdoneb   WACT     wdone1   12}
+    {XMN17  n 0.3  0.13 wdone1   write6   VSS      13}
+    {XMN18  n 0.3  0.13 WDONE    wdoneb   VSS      14}
+    {XMN24  n 0.4  0.13 holdlow  CK       VSS      15}
+    {XMN19  n 0.3  0.13 holdlow  WACT     VSS      16}
+    {XMN20  n 0.3  0.13 holdlow  DWEN     VSS      17}
+    {XMN21  n 0.6  0.13 HOLD     holdlow  VSS      18}
+    {XMN22  n 0.15 0.13 holdhigh holdlow  VSS      19}
+    {XMN23  n 0.6  0.13 HOLDB    holdhigh VSS      20}
+}
+
+set pg_pgen_prow {
+    {XMP6   p 0.8  0.13 iwenb    WACT     VDD      0}
+    {XMP7   p 0.8  0.13 iwenb    second   VDD      1}
+    {XMP8   p 3.0  0.13 IWEN     iwenb    VDD      2}
+    {XMP11  p 0.9  0.13 dwenb    IWEN     VDD      3}
+    {XMP12  p 0.9  0.13 dwenb    WACT     VDD      4}
+    {XMP13  p 4.4  0.13 DWEN     dwenb    VDD      5}
+    {XMP14  p 0.3  0.13 write1   DWEN     VDD      6}
+    {XMP15  p 0.3  0.13 write2   write1   VDD      7}
+    {XMP16  p 0.3  0.4  write3   write2   VDD      8}
+    {XMP17  p 0.3  0.4  write4   write3   VDD      9}
+    {XMP18  p 0.3  0.4  write5   write4   VDD      10}
+    {XMP19  p 0.3  0.4  write6   write5   VDD      11}
+    {XMP20  p 0.3  0.13 wdoneb   WACT     VDD      12}
+    {XMP21  p 0.3  0.13 wdoneb   write6   VDD      13}
+    {XMP22  p 0.6  0.13 WDONE    wdoneb   VDD      14}
+    {XMP28  p 1.0  0.13 hold0    CK       VDD      15}
+    {XMP23  p 1.0  0.13 hold1    WACT     hold0    16}
+    {XMP24  p 1.0  0.13 holdlow  DWEN     hold1    17}
+    {XMP25  p 1.2  0.13 HOLD     holdlow  VDD      18}
+    {XMP26  p 0.3  0.13 holdhigh holdlow  VDD      19}
+    {XMP27  p 1.2  0.13 HOLDB    holdhigh VDD      20}
+}
+
+# Bias chain from VSS up to VDD, left to right
+set pg_bias_chain {XMP46 XMP45 XMP44 XMP43 XMP5 XMP4 XMP3 XMP2 XMP1}
+set pg_bias_pitch 3.4
+set pg_bias_tap   1.0
+
+# Columns of the VBN stub, the MIM and its top plate via
+proc pg_bias_columns {xb} {
+    global pg_bias_pitch
+    set vbn [expr {$xb + 4.5 * $pg_bias_pitch}]
+    set mim [expr {$xb + 3.0}]
+    return [list $vbn $mim [expr {$mim + 4.9}]]
+}
+
+# Nine diodes, each in its own NWell island with its body tap on its source,
+# and the VBN decoupling MIM below them
+proc pg_bias {xb level yvss yvdd} {
+    global pg_bias_chain pg_bias_pitch pg_bias_tap
+    lassign [pg_bias_columns $xb] xvbn xmim xtop
+    set ytap [expr {$yvdd - $pg_bias_tap}]
+    set ygate [expr {$ytap - 1.84}]
+    set previous ""
+    set index 0
+    foreach name $pg_bias_chain {
+        set x [expr {$xb + $index * $pg_bias_pitch}]
+        set geometry [pg_mos p 1.0 0.13 $x $ygate bottom]
+        set xd [dict get $geometry drain]
+        set xs [dict get $geometry source]
+        set ymid [expr {([dict get $geometry ylow] + [dict get $geometry yhigh]) / 2.0}]
+
+        # Island and body tap on the source
+        pg_rect nwell [expr {$x - 1.3}] [expr {$ygate - 0.65}] [expr {$x + 1.3}] [expr {$ytap + 0.45}]
+        pg_rect nsd [expr {$x - 0.5}] [expr {$ytap - 0.15}] [expr {$x + 0.5}] [expr {$ytap + 0.15}]
+        pg_rect nsc [expr {$x - 0.4}] [expr {$ytap - 0.08}] [expr {$x + 0.4}] [expr {$ytap + 0.08}]
+        pg_rect metal1 [expr {$x - 0.5}] [expr {$ytap - 0.15}] [expr {$x + 0.5}] [expr {$ytap + 0.15}]
+        pg_rect metal1 [expr {$xs - 0.13}] [dict get $geometry yhigh] [expr {$xs + 0.13}] $ytap
+
+        # Gate to drain
+        set gy2 [dict get $geometry gy2]
+        pg_rect metal1 [expr {$x - 0.13}] [expr {$gy2 - 0.32}] [expr {$x + 0.13}] $gy2
+        set yvia [expr {$gy2 - 0.16}]
+        pg_via1 $x $yvia
+        pg_via1 $xd $ymid
+        pg_rect metal2 [expr {$xd - 0.15}] [expr {$yvia - 0.15}] [expr {$x + 0.15}] [expr {$yvia + 0.15}]
+        pg_vwire metal2 $xd $yvia $ymid
+
+        # Chain link from the source on the left
+        if {$previous ne ""} {
+            pg_rect metal1 $previous [expr {$ymid - 0.15}] $xd [expr {$ymid + 0.15}]
+        }
+        set previous $xs
+
+        # Chain ends on the rails
+        if {$index == 0} {
+            pg_vwire metal2 $x $yvia $yvss
+            pg_via1 $x $yvss
+        }
+        if {$name eq "XMP1"} {
+            pg_rect metal1 $x $ytap [expr {$x + 0.3}] $yvdd
+        }
+        if {$name eq "XMP5"} {
+            set vbnlink $ymid
+        }
+        incr index
+    }
+
+    # VBN stub from the link between XMP4 and XMP5
+    pg_via1 $xvbn $vbnlink
+    pg_vwire metal2 $xvbn $vbnlink $level
+    pg_via2 $xvbn $level
+
+    # MIM, top plate to the VBN track, bottom plate to the VSS rail
+    set ycap [expr {$yvss + 3.8}]
+    box values 0 0 0 0
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] {w 5 l 5 doports 0}]
+    pg_move $xmim $ycap
+
+    # The cap generator leaves a fixed bounding box on the cell, which would
+    # become a boundary at the origin in the GDS, so it is removed.
+    property FIXED_BBOX {}
+    pg_rect metal6 [expr {$xmim + 2.0}] [expr {$ycap - 0.9}] [expr {$xmim + 5.8}] [expr {$ycap + 0.9}]
+    pg_rect metal6 [expr {$xmim + 4.0}] [expr {min($ycap, $level) - 0.9}] \
+        [expr {$xmim + 5.8}] [expr {max($ycap, $level) + 0.9}]
+    pg_rect via5 [expr {$xtop - 0.31}] [expr {$level - 0.31}] [expr {$xtop + 0.31}] [expr {$level + 0.31}]
+    pg_stack $xtop $level 3 5
+    pg_rect metal5 [expr {$xmim - 0.4}] [expr {$yvss - 0.3}] [expr {$xmim + 0.4}] [expr {$ycap - 3.0}]
+    pg_stack $xmim $yvss 1 5
+}
+
+proc pg_pgen {} {
+    global pg_pgen_nrow pg_pgen_prow pg_pitch pg_bias_pitch pg_delay_pins pg_delay_size
+    pg_fresh hoycs_pgen
+
+    # Bias group at the left end, then the logic rows
+    set xb 22.0
+    set x0 [expr {$xb + 8 * $pg_bias_pitch + 1.7 + 2.5 + $pg_pitch / 2.0}]
+    set last 0
+    foreach device $pg_pgen_nrow {set last [expr {max($last, [lindex $device end])}]}
+    set xright [expr {$x0 + ($last + 0.5) * $pg_pitch}]
+    lassign [pg_bias_columns $xb] xvbn xmim xtop
+
+    # Gap columns to the two delay stages
+    set gapnets {VBN WACT second TRIM0 TRIM1 TRIM2 first}
+    array set column {}
+    set index 0
+    foreach net $gapnets {
+        set column($net) [expr {$xright + 0.8 + $index * 0.6}]
+        incr index
+    }
+    set xstrap [expr {$xright + 0.8 + $index * 0.6 + 0.4}]
+    set xdelay [expr {$xstrap + 1.3}]
+
+    set extra [list [list VBN $xvbn] [list VBN $xtop]]
+    foreach net {VBN WACT second} {
+        lappend extra [list $net $column($net)]
+    }
+    set block [pg_block $pg_pgen_prow $pg_pgen_nrow $extra $x0]
+    array set level [dict get $block levels]
+    set yvss [dict get $block yvss]
+    set yvdd [dict get $block yvdd]
+    set ytop [dict get $block ytop]
+
+    pg_bias $xb $level(VBN) $yvss $yvdd
+
+    # Rails over the bias group
+    set xleft [expr {$xb - 1.7}]
+    pg_rect metal1 $xleft [expr {$yvss - 0.3}] [dict get $block x1] [expr {$yvss + 0.3}]
+    pg_rect metal1 $xleft [expr {$yvdd - 0.3}] [dict get $block x1] [expr {$yvdd + 0.3}]
+
+    # Delay stages stacked right of the gap, both drawn alike. The second
+    # stands on the VSS rail unless a pin of a stage would run into a channel
+    # track that crosses the gap, then both move up.
+    set pins {
+        {first_stage  IN    WACT}  {first_stage  OUT   first}
+        {second_stage IN    first} {second_stage OUT   second}
+        {first_stage  TRIM0 TRIM0} {second_stage TRIM0 TRIM0}
+        {first_stage  TRIM1 TRIM1} {second_stage TRIM1 TRIM1}
+        {first_stage  TRIM2 TRIM2} {second_stage TRIM2 TRIM2}
+        {first_stage  VBN   VBN}   {second_stage VBN   VBN}
+    }
+    set width [lindex $pg_delay_size 0]
+    set height [lindex $pg_delay_size 1]
+    set ysecond [expr {$yvss - [lindex $pg_delay_pins(VSS) 1]}]
+    while {1} {
+        set ybase(second_stage) $ysecond
+        set ybase(first_stage) [expr {$ysecond + $height + 1.5}]
+        set clash 0
+        foreach pin $pins {
+            lassign $pin instance port net
+            set y [expr {$ybase($instance) + [lindex $pg_delay_pins($port) 1]}]
+            foreach other {VBN WACT second} {
+                set apart [expr {abs($y - $level($other))}]
+                if {$other ne $net && $column($net) < $column($other) && $apart < 0.6} {
+                    set clash 1
+                }
+                if {$other eq $net && $apart > 0.001 && $apart < 0.6} {
+                    set clash 1
+                }
+            }
+        }
+        if {!$clash} break
+        if {$ysecond < $yvss + 1.0} {
+            set ysecond [expr {$yvss + 1.0}]
+        } else {
+            set ysecond [expr {$ysecond + 0.2}]
+        }
+    }
+    foreach instance {first_stage second_stage} {
+        box values [pg_um $xdelay]um [pg_um $ybase($instance)]um [pg_um $xdelay]um [pg_um $ybase($instance)]um
+        getcell build/layout/hoycs_delay.mag
+        identify $instance
+        select clear
+    }
+
+    # Pins of the stages on their columns
+    array set reach {}
+    foreach pin $pins {
+        lassign $pin instance port net
+        lassign $pg_delay_pins($port) px py
+        set x [expr {$xdelay + $px}]
+        set y [expr {$ybase($instance) + $py}]
+        pg_hwire metal3 $column($net) $x $y
+        pg_via2 $column($net) $y
+        lappend reach($net) $y
+    }
+    foreach net $gapnets {
+        set ys $reach($net)
+        if {[info exists level($net)]} {
+            lappend ys $level($net)
+            pg_via2 $column($net) $level($net)
+        }
+        set ys [lsort -real $ys]
+        pg_vwire metal2 $column($net) [lindex $ys 0] [lindex $ys end]
+    }
+
+    # Supplies of the stages, VDD from the left and VSS from the right
+    foreach instance {first_stage second_stage} {
+        set vdd($instance) [expr {$ybase($instance) + [lindex $pg_delay_pins(VDD) 1]}]
+        set vss($instance) [expr {$ybase($instance) + [lindex $pg_delay_pins(VSS) 1]}]
+    }
+    set ylow [expr {min($yvdd, $vdd(second_stage))}]
+    set yhigh [expr {max($yvdd, $vdd(first_stage))}]
+    pg_rect metal1 [dict get $block x2] [expr {$yvdd - 0.3}] [expr {$xstrap + 0.3}] [expr {$yvdd + 0.3}]
+    pg_rect metal1 [expr {$xstrap - 0.3}] [expr {$ylow - 0.3}] [expr {$xstrap + 0.3}] [expr {$yhigh + 0.3}]
+    set xend [expr {$xdelay + $width}]
+    set xvss [expr {$xend + 1.0}]
+    pg_rect metal1 [dict get $block x2] [expr {$yvss - 0.3}] [expr {$xvss + 0.3}] [expr {$yvss + 0.3}]
+    pg_rect metal1 [expr {$xvss - 0.3}] [expr {$yvss - 0.3}] [expr {$xvss + 0.3}] [expr {$vss(first_stage) + 0.3}]
+    foreach instance {first_stage second_stage} {
+        set y $vdd($instance)
+        pg_rect metal1 [expr {$xstrap - 0.3}] [expr {$y - 0.3}] [expr {$xdelay + 1.0}] [expr {$y + 0.3}]
+        set y $vss($instance)
+        pg_rect metal1 [expr {$xend - 1.0}] [expr {$y - 0.3}] [expr {$xvss + 0.3}] [expr {$y + 0.3}]
+    }
+
+    # Ports
+    array set plan [dict get $block tracks]
+    foreach port {WACT CK TRIM0 TRIM1 TRIM2 IWEN DWEN HOLD HOLDB WDONE} {
+        if {[info exists plan($port)]} {
+            pg_pin $port metal3 [lindex $plan($port) 1] $level($port)
+        } else {
+            pg_pin $port metal3 $column($port) [lindex [lsort -real $reach($port)] 0]
+        }
+    }
+    pg_pin VDD metal1 [expr {$xleft + 0.3}] $yvdd
+    pg_pin VSS metal1 [expr {$xleft + 0.3}] $yvss
+
+    pg_shift
+    pg_write hoycs_pgen
+}
+
+pg_delay
+pg_pgen
+
+quit -noprompt
