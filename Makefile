@@ -8,7 +8,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: all stimulus layout test pattern crossings signoff pending ci clean
+.PHONY: all stimulus layout plots test pattern crossings signoff pending ci clean
 
 all: stimulus layout
 
@@ -27,6 +27,11 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hoycs_core.tcl < /dev/null
 	@test -f build/layout/hoycs_wrcol.mag && test -f build/layout/hoycs_pgen.mag \
 	    && test -f build/layout/hoycs_delay.mag
+
+# Datasheet plots of the drawn cells, committed in doc/figures
+plots: layout
+	$(PYTHON_EXE) layout/plot_core.py build/layout/hoycs_pgen.gds doc/figures/hoycs_pgen_layout.png 1000 240
+	$(PYTHON_EXE) layout/plot_core.py build/layout/hoycs_wrcol.gds doc/figures/hoycs_wrcol_layout.png 260 1000
 
 # ------------------------------------------------------------------------------
 # Own tests: measurements and stimulus generator

@@ -147,11 +147,14 @@ The timing figures below come from the schematic and name the run that gave them
    * - Switch on after CLK rising, ss 1.08 V 0 C
      - 0.94 ns
      - same run
+   * - DWEN after CLK rising, ss 1.08 V 0 C, code 4
+     - 2.78 ns
+     - scratch run of the core testbench at ss on the schematic, code 4
    * - WDONE after CLK rising, ss 1.08 V 0 C, code 4
-     - 3.49 ns
-     - same run, at the code its search picked
+     - 3.53 ns
+     - same run
    * - Input latches open again after CLK rising, ss 1.08 V 0 C, code 4
-     - 4.30 ns
+     - 4.34 ns
      - same run
 
 5. Figures
@@ -213,3 +216,47 @@ testbench's search picked at that corner.
      - 17.8 to 81.9%
      - at most 15%
      - open
+
+6. Layout
+=========
+
+The window generator with its two delay stages and the write column are drawn by
+layout/hoycs_core.tcl in Magic, with the PDK's device generators, and pass the PDK's KLayout
+DRC deck and LVS against their schematics. The cells are listed below with the area and
+wiring figures of `signoff run signoff/hoycs_core.toml --only drc,lvs,pex,faults` on the
+commit that drew them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Cell
+     - Size
+     - Area
+     - Extracted wiring
+   * - hoycs_wrcol
+     - 17.00 x 70.47 um
+     - 1198 um2
+     - 137 fF
+   * - hoycs_delay
+     - 37.7 x 9.85 um
+     - 371 um2
+     - 38 fF
+   * - hoycs_pgen, with two hoycs_delay
+     - 122.0 x 26.75 um
+     - 3264 um2
+     - 165 fF
+
+In the write column WBL and WBLB and the devices on them are mirrored about the sharing
+switch, and their extracted capacitances are 8.80 and 8.83 fF. The control nets WEN, CSEN,
+DWEN and IWEN cross the column on Metal3 rails, so sixteen columns placed side by side join
+them. In each delay stage the eight starving legs lie in one row and one orientation
+between two dummies, and the two stages of the generator are drawn alike.
+
+.. image:: figures/hoycs_wrcol_layout.png
+   :width: 20%
+
+.. image:: figures/hoycs_pgen_layout.png
+   :width: 90%
+
+The plots are made from the drawn GDS by `make plots`.

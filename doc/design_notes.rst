@@ -495,6 +495,63 @@ code leaves a small residual. The trim range and the tracking rows wait on
 the comparator's offset, and the generator keeps its lead chain.
 tracking_temperature stays in signoff/pending after these three attempts.
 
+2.27 Drawn core
+---------------
+
+layout/hoycs_core.tcl draws the write column, the delay stage and the
+generator in Magic with the PDK's device generators. Each device is placed
+from a table and wired on fixed tracks, with no router. The first drawing of
+the column, one device of each kind a row and one Metal2 track a net up a
+73.75 um tall cell, had 262 fF of wiring, of which 41.9 fF on WEN, 38.6 fF on
+CSEN and 16.4 fF on the release net. In the core testbench at tt the release
+rose to only 0.6 V in 1 ns and column 0 never flipped. The column was redrawn
+with up to two devices each side of a row's supply strip, every device gated
+by WEN, CSEN or DWEN next to their rail band, and long tracks on Metal2 and
+Metal4 by turns. That took it to 137 fF (WEN 8.5, CSEN 7.0, DWEN 6.7, IWEN 3.3,
+release 7.2 and footer gate 7.7 fF). The first generator had 5.1 fF of wire on
+each ramp node, about twice the ramp's own capacitance, and 234 fF in all.
+With each delay stage redrawn as one local island of its ramp devices over
+its legs, the ramp has 1.7 fF and the generator 165 fF. These figures are
+sums of each net's capacitors in the extraction that `signoff extract` writes.
+
+With the column drawn and the generator still a schematic, a scratch run of
+the core testbench at tt found the switch gate high for only about 200 ps,
+peaking at 0.92 V, because the wiring slows the release and the footer gate
+but not the window. The drive then ended after DWEN had fallen, so the flip
+state was still set, the release rose again and the switch reopened for
+about 0.6 ns after the write and shorted the bitlines it had just driven.
+The schematic has no such margin problem because it holds no wire inside
+the column. With both cells drawn, the generator's own wiring lengthens the
+window by about as much, and the core testbench without mismatch at code 4
+gave a gap of 64.7, 100.8, 43.2, 74.0 and 59.5 ps and a residual of 0.9,
+31.2, 8.7, 3.1 and 0.2 mV at tt, ss, ff, sf and fs, with no reopening of the
+switch after the write at any corner (signoff sim of the core testbench on
+the working tree that added the redrawn cells, switch gate read from each
+run's waveforms).
+
+Over 30 samples at ff the drawn core's gap was 25.7 ps at mean - 3 sigma
+(core testbench, signoff sim), against the core_gap row's 30 ps, because the
+column's switch NOR3 falls more slowly with its wiring while DWEN follows
+IWEN by the same two gates. The DWEN gate's series NMOS pair was narrowed
+from 0.9 to 0.7 um, which holds DWEN back by about 20 ps at ff and 50 ps at
+ss. The same run then gave 45.5 ps at ff (0.5 um gave 82.7 ps but cost about
+150 ps at ss). On the schematic at ss and code 4, WDONE now rises 3.53 ns
+and the input latches reopen 4.34 ns after CLK rising, against 3.49 and
+4.30 ns before (scratch runs of the core testbench).
+
+The macro's rows still run on the schematic. With the drawn cells in the
+macro configuration and the other fifteen columns' estimated loads raised
+to their drawn wiring (WEN 160, DWEN 125 and IWEN 70 fF), the window
+testbench at tt picked code 1 and left a residual of 49 mV at nominal
+mismatch, against 4.4 mV on the schematic, which 30 samples could take past
+the 100 mV row. The energy testbench in the same set-up at tt gave a flip
+write of 210 fJ (column 150.9, generator 38.0, WEN 19.5 fJ) against 100 fJ
+on the schematic, a non-flip write of 75.6 fJ against 215 fJ for the
+conventional write, and savings of 2.3% and 64.8%:
+the drawn wiring doubles what a write toggles. The column's schematic needs the drawn cell's wire loads,
+and its release NOR3, footer AOI21 and switch NOR3 sized for them, before
+the macro is signed off on the drawn core.
+
 3. Block findings not yet mended
 ================================
 
@@ -592,6 +649,14 @@ crossing 1.1 and leakage under 1, about 385 run-minutes in all. The planted
 fault's five reruns of the trim write testbench took 34 s. The power-up
 testbench was not run, as no row used it then; single runs took 2 to 5
 minutes a corner. The budget of 240 CPU-minutes is exceeded.
+
+Since that run, the window testbench copies its untrimmed run from the
+search where the search has already run code 4, and the core configuration
+adds 150 runs of the core testbench (about 20 s each at tt without other
+load, so about 50 run-minutes) and its DRC, LVS and extraction (under a
+minute). The power-up testbench adds five runs of 2 to 5 minutes. The
+whole sign-off therefore stays well above 240 CPU-minutes, which is not
+met.
 
 5. Energy ledger
 ================

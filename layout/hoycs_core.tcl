@@ -12,18 +12,24 @@ file mkdir build/layout
 
 # Grid and pitches
 set wc_grid      0.005
-set wc_pitch     0.42
+set wc_pitch     0.50
+set wc_tpitch    0.45
 set wc_rowgap    0.25
 set wc_pad       0.64
 
-# Columns
-set wc_vddx      0.45
-set wc_px        1.45
-set wc_nwellx    2.30
-set wc_vssx      2.80
-set wc_nx        3.75
-set wc_track0    5.10
-set wc_ntracks   11
+# Columns, left to right: tracks, mirrored PMOS, VDD, PMOS, mirrored NMOS,
+# VSS, NMOS, tracks, then the bitline devices. The left tracks shift every
+# column below to the right by their own width.
+set wc_plx       0.80
+set wc_vddx      1.80
+set wc_px        2.80
+set wc_nwellx    3.65
+set wc_nlx       4.50
+set wc_vssx      5.50
+set wc_nx        6.50
+set wc_track0    7.85
+set wc_nleft     4
+set wc_ntracks   4
 
 # Bitline device columns, mirrored about the bitline pair
 set wc_sidevdd   0.50
@@ -31,66 +37,151 @@ set wc_colvdd    0.85
 set wc_colgap    0.80
 set wc_blsep     1.20
 
-# Rails: name, centre from the cell edge, width
+# Supply rails: name, centre from the cell edge, width
 set wc_bottom {
     VSS   0.30  0.40
-    VDD   1.00  0.40
+    VDD   1.40  0.40
 }
 set wc_top {
     VSS   0.30  0.40
-    VDD   1.00  0.40
-    IWEN  1.55  0.20
-    DWEN  1.97  0.20
-    CSEN  2.39  0.20
-    WEN   2.81  0.20
+    VDD   1.40  0.40
 }
-set wc_rowstart  1.55
-set wc_rowend    3.10
 
-# Rows of PMOS, NMOS, WBL side and WBLB side devices, as name kind w l
-# outer inner gate
+# Control rails and row margins
+set wc_railpitch 1.20
+set wc_railgap   0.50
+set wc_rowstart  1.95
+set wc_rowend    1.95
+
+# Rows from the bottom. A device is pos name kind w l outer inner gate, with
+# pos PL or NL (left of the supply strip, mirrored), P or N (right of it),
+# L or R (WBL or WBLB side) and S (between the bitlines). RAIL places
+# control rails across the cell at that height.
 set wc_rows {
-    {XMP1  p 0.22 0.13 VDD   wenb  WEN}   {XMN1  n 0.15 0.13 VSS   wenb  WEN}   {} {}
-    {XMP2  p 0.15 0.13 VDD   csenb CSEN}  {XMN2  n 0.15 0.13 VSS   csenb CSEN}  {} {}
-    {XMP3  p 0.22 0.13 VDD   d1    D}     {XMN3  n 0.15 0.13 VSS   d2    D}     {} {}
-    {XMP4  p 0.22 0.13 d1    dlb   WEN}   {XMN4  n 0.15 0.13 d2    dlb   wenb}  {} {}
-    {XMP7  p 0.15 0.13 d3    dlb   wenb}  {XMN7  n 0.15 0.13 d4    dlb   WEN}   {} {}
-    {XMP5  p 0.22 0.13 VDD   dl    dlb}   {XMN5  n 0.15 0.13 VSS   dl    dlb}   {} {}
-    {XMP6  p 0.15 0.26 VDD   d3    dl}    {XMN6  n 0.15 0.26 VSS   d4    dl}
-        {XMN9  n 0.15 0.13 x    WBL  dlb}  {XMN8  n 0.15 0.13 x    WBLB dl}
-    {XMP10 p 0.15 0.13 VDD   flipb CSEN}  {XMN10 n 0.22 0.13 f1    flipb CSEN}  {} {}
-    {XMP12 p 0.22 0.13 VDD   f2    rel}   {XMN12 n 0.22 0.13 VSS   f1    rel}
-        {XMP9  p 0.15 0.13 x    WBL  dl}   {XMP8  p 0.15 0.13 x    WBLB dlb}
-    {XMP11 p 0.22 0.13 f2    flipb x}     {XMN11 n 0.22 0.13 VSS   f1    x}     {} {}
-    {XMP13 p 0.60 0.13 VDD   r1    flipb} {XMN13 n 0.15 0.13 VSS   rel   flipb} {} {}
-    {XMP14 p 0.60 0.13 r1    r2    DWEN}  {XMN14 n 0.15 0.13 VSS   rel   DWEN}  {} {}
-    {XMP15 p 0.60 0.13 r2    rel   wenb}  {XMN15 n 0.15 0.13 VSS   rel   wenb}  {} {}
-    {XMP16 p 0.15 0.13 VDD   dwb   DWEN}  {XMN16 n 0.22 0.13 w1    dwb   DWEN}  {} {}
-    {XMP17 p 0.15 0.13 VDD   dwb   WEN}   {XMN17 n 0.22 0.13 w2    w1    WEN}   {} {}
-    {XMP18 p 0.15 0.13 VDD   dwb   csenb} {XMN18 n 0.22 0.13 VSS   w2    csenb} {} {}
-    {XMP20 p 0.45 0.13 VDD   w4    dwb}   {XMN21 n 0.15 0.13 VSS   w3    dwb}   {} {}
-    {XMP19 p 0.45 0.13 VDD   w4    csenb} {XMN20 n 0.15 0.13 w3    ft    csenb} {} {}
-    {XMP21 p 0.45 0.13 w4    ft    rel}   {XMN19 n 0.30 0.13 VSS   ft    rel}   {} {}
-    {XMP22 p 0.15 0.13 VDD   ftb   ft}    {XMN22 n 0.15 0.13 VSS   ftb   ft}    {} {}
-    {XMP23 p 0.22 0.13 VDD   q1    dl}    {XMN23 n 0.15 0.13 VSS   q2    dl}    {} {}
-    {XMP24 p 0.22 0.13 q1    qb    ft}    {XMN24 n 0.15 0.13 q2    qb    ftb}   {} {}
-    {XMP27 p 0.15 0.13 q3    qb    ftb}   {XMN27 n 0.15 0.13 q4    qb    ft}    {} {}
-    {XMP25 p 0.22 0.13 VDD   q     qb}    {XMN25 n 0.15 0.13 VSS   q     qb}    {} {}
-    {XMP26 p 0.15 0.26 VDD   q3    q}     {XMN26 n 0.15 0.26 VSS   q4    q}
-        {XMP28 p 0.80 0.13 hd   WBL  qb}   {XMP29 p 0.80 0.13 hd   WBLB q}
-    {XMPH  p 1.20 0.13 VDD   hd    rel}   {XMNF  n 0.80 0.13 VSS   fd    ft}
-        {XMN28 n 0.50 0.13 fd   WBL  qb}   {XMN29 n 0.50 0.13 fd   WBLB q}
-    {XMP36 p 0.80 0.13 VDD   s1    csenb} {XMN36 n 0.15 0.13 VSS   SWG   csenb} {} {}
-    {XMP37 p 0.80 0.13 s1    s2    IWEN}  {XMN37 n 0.15 0.13 VSS   SWG   IWEN}  {} {}
-    {XMP39 p 0.30 0.13 VDD   swgb  SWG}   {XMN39 n 0.30 0.13 VSS   swgb  SWG}
-        {XMN40 n 2.00 0.13 WBL  WBLB SWG}  {}
-    {XMP38 p 0.80 0.13 s2    SWG   ft}    {XMN38 n 0.15 0.13 VSS   SWG   ft}
-        {XMP40 p 2.00 0.13 WBL  WBLB swgb} {}
-    {XMP30 p 0.30 0.13 VDD   p1    CSEN}  {XMN30 n 0.15 0.13 VSS   pre   CSEN}
-        {XMP34 p 0.40 0.13 VDD  WBL  preb} {XMP35 p 0.40 0.13 VDD  WBLB preb}
-    {XMP31 p 0.30 0.13 p1    p2    DWEN}  {XMN31 n 0.15 0.13 VSS   pre   DWEN}  {} {}
-    {XMP32 p 0.30 0.13 p2    pre   WEN}   {XMN32 n 0.15 0.13 VSS   pre   WEN}   {} {}
-    {XMP33 p 0.30 0.13 VDD   preb  pre}   {XMN33 n 0.15 0.13 VSS   preb  pre}   {} {}
+    {
+        {PL XMP5  p 0.22 0.13 VDD   dl    dlb}
+        {P  XMP33 p 0.30 0.13 VDD   preb  pre}
+        {NL XMN5  n 0.15 0.13 VSS   dl    dlb}
+        {N  XMN33 n 0.15 0.13 VSS   preb  pre}
+    }
+    {
+        {PL XMP18 p 0.15 0.13 VDD   dwb   csenb}
+        {P  XMP32 p 0.30 0.13 p2    pre   WEN}
+        {NL XMN18 n 0.22 0.13 VSS   w2    csenb}
+        {N  XMN17 n 0.22 0.13 w2    w1    WEN}
+        {L  XMP34 p 0.40 0.13 VDD   WBL   preb}
+        {R  XMP35 p 0.40 0.13 VDD   WBLB  preb}
+    }
+    {
+        {PL XMP3  p 0.22 0.13 VDD   d1    D}
+        {P  XMP4  p 0.22 0.13 d1    dlb   WEN}
+        {NL XMN3  n 0.15 0.13 VSS   d2    D}
+        {N  XMN4  n 0.15 0.13 d2    dlb   wenb}
+    }
+    {
+        {PL XMP6  p 0.15 0.26 VDD   d3    dl}
+        {P  XMP7  p 0.15 0.13 d3    dlb   wenb}
+        {NL XMN6  n 0.15 0.26 VSS   d4    dl}
+        {N  XMN7  n 0.15 0.13 d4    dlb   WEN}
+    }
+    {
+        {PL XMP1  p 0.22 0.13 VDD   wenb  WEN}
+        {P  XMP17 p 0.15 0.13 VDD   dwb   WEN}
+        {NL XMN1  n 0.15 0.13 VSS   wenb  WEN}
+        {N  XMN32 n 0.15 0.13 VSS   pre   WEN}
+        {L  XMN9  n 0.15 0.13 x     WBL   dlb}
+        {R  XMN8  n 0.15 0.13 x     WBLB  dl}
+    }
+    {RAIL WEN CSEN DWEN}
+    {
+        {PL XMP16 p 0.15 0.13 VDD   dwb   DWEN}
+        {P  XMP14 p 0.60 0.13 r1    r2    DWEN}
+        {NL XMN14 n 0.15 0.13 VSS   rel   DWEN}
+        {N  XMN16 n 0.22 0.13 w1    dwb   DWEN}
+        {L  XMP9  p 0.15 0.13 x     WBL   dl}
+        {R  XMP8  p 0.15 0.13 x     WBLB  dlb}
+    }
+    {
+        {PL XMP30 p 0.30 0.13 VDD   p1    CSEN}
+        {P  XMP31 p 0.30 0.13 p1    p2    DWEN}
+        {NL XMN30 n 0.15 0.13 VSS   pre   CSEN}
+        {N  XMN31 n 0.15 0.13 VSS   pre   DWEN}
+    }
+    {
+        {PL XMP2  p 0.15 0.13 VDD   csenb CSEN}
+        {P  XMP10 p 0.15 0.13 VDD   flipb CSEN}
+        {NL XMN2  n 0.15 0.13 VSS   csenb CSEN}
+        {N  XMN10 n 0.22 0.13 f1    flipb CSEN}
+    }
+    {
+        {PL XMP12 p 0.22 0.13 VDD   f2    rel}
+        {P  XMP11 p 0.22 0.13 f2    flipb x}
+        {NL XMN12 n 0.22 0.13 VSS   f1    rel}
+        {N  XMN11 n 0.22 0.13 VSS   f1    x}
+    }
+    {
+        {PL XMP13 p 0.60 0.13 VDD   r1    flipb}
+        {P  XMP15 p 0.60 0.13 r2    rel   wenb}
+        {NL XMN13 n 0.15 0.13 VSS   rel   flipb}
+        {N  XMN15 n 0.15 0.13 VSS   rel   wenb}
+    }
+    {
+        {PL XMP19 p 0.45 0.13 VDD   w4    csenb}
+        {P  XMP20 p 0.45 0.13 VDD   w4    dwb}
+        {NL XMN21 n 0.15 0.13 VSS   w3    dwb}
+        {N  XMN20 n 0.15 0.13 w3    ft    csenb}
+    }
+    {
+        {PL XMPH  p 1.20 0.13 VDD   hd    rel}
+        {P  XMP21 p 0.45 0.13 w4    ft    rel}
+        {NL XMN19 n 0.30 0.13 VSS   ft    rel}
+    }
+    {
+        {PL XMP22 p 0.15 0.13 VDD   ftb   ft}
+        {NL XMN22 n 0.15 0.13 VSS   ftb   ft}
+        {N  XMNF  n 0.80 0.13 VSS   fd    ft}
+    }
+    {
+        {PL XMP23 p 0.22 0.13 VDD   q1    dl}
+        {P  XMP24 p 0.22 0.13 q1    qb    ft}
+        {NL XMN23 n 0.15 0.13 VSS   q2    dl}
+        {N  XMN24 n 0.15 0.13 q2    qb    ftb}
+    }
+    {
+        {PL XMP26 p 0.15 0.26 VDD   q3    q}
+        {P  XMP27 p 0.15 0.13 q3    qb    ftb}
+        {NL XMN26 n 0.15 0.26 VSS   q4    q}
+        {N  XMN27 n 0.15 0.13 q4    qb    ft}
+    }
+    {
+        {PL XMP25 p 0.22 0.13 VDD   q     qb}
+        {NL XMN25 n 0.15 0.13 VSS   q     qb}
+    }
+    {
+        {L  XMP28 p 0.80 0.13 hd    WBL   qb}
+        {R  XMP29 p 0.80 0.13 hd    WBLB  q}
+    }
+    {
+        {PL XMP36 p 0.80 0.13 VDD   s1    csenb}
+        {P  XMP37 p 0.80 0.13 s1    s2    IWEN}
+        {NL XMN36 n 0.15 0.13 VSS   SWG   csenb}
+        {N  XMN37 n 0.15 0.13 VSS   SWG   IWEN}
+        {L  XMN28 n 0.50 0.13 fd    WBL   qb}
+        {R  XMN29 n 0.50 0.13 fd    WBLB  q}
+    }
+    {RAIL IWEN}
+    {
+        {P  XMP38 p 0.80 0.13 s2    SWG   ft}
+        {NL XMN38 n 0.15 0.13 VSS   SWG   ft}
+    }
+    {
+        {PL XMP39 p 0.30 0.13 VDD   swgb  SWG}
+        {NL XMN39 n 0.30 0.13 VSS   swgb  SWG}
+        {S  XMN40 n 2.00 0.13 WBL   WBLB  SWG}
+    }
+    {
+        {S  XMP40 p 2.00 0.13 WBL   WBLB  swgb}
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -199,8 +290,9 @@ proc wc_railvia {x y} {
 
 # Place one row of devices with their Metal3 line slots and return the
 # row's top extent. Each entry is {spec x rail role}, where rail is the x of
-# the supply strip for a VDD or VSS outer terminal and role is logic, wbl
-# (bitline on the right), wblb (bitline on the left) or switch.
+# the supply strip for a VDD or VSS outer terminal and role is logic, mirror
+# (outer terminal on the right), wbl (bitline on the right), wblb (bitline on
+# the left) or switch.
 proc wc_row {entries bottom} {
     global wc_pitch wc_lines
     set below 0.0
@@ -266,12 +358,12 @@ proc wc_row {entries bottom} {
         set ctop [dict get $term ctop]
         set left [dict get $term left]
         set right [dict get $term right]
-        if {$role eq "wblb"} {
+        if {$role in {wblb mirror}} {
             set pins [list $outer $right $inner $left]
         } else {
             set pins [list $outer $left $inner $right]
         }
-        set pad [dict get {logic right wbl left wblb right switch upright} $role]
+        set pad [dict get {logic right mirror right wbl left wblb right switch upright} $role]
         foreach {net xt} $pins {
             if {$net in {VDD VSS}} {
                 wc_paint metal1 [expr {min($rail, $xt) - 0.13}] $cbot [expr {max($rail, $xt) + 0.13}] [expr {max($ctop, $cbot + 0.16)}]
@@ -308,14 +400,26 @@ proc wc_row {entries bottom} {
 # ------------------------------------------------------------------------------
 
 proc wc_draw {} {
-    global wc_rows wc_bottom wc_top wc_lines wc_pitch wc_rowgap wc_rowstart wc_rowend
-    global wc_vddx wc_px wc_nwellx wc_vssx wc_nx wc_track0 wc_ntracks
+    global wc_rows wc_bottom wc_top wc_lines wc_pitch wc_tpitch wc_rowgap
+    global wc_rowstart wc_rowend wc_railpitch wc_railgap
+    global wc_plx wc_vddx wc_px wc_nwellx wc_nlx wc_vssx wc_nx wc_track0 wc_ntracks wc_nleft
     global wc_sidevdd wc_colvdd wc_colgap wc_blsep
     array unset wc_lines
     set ::wc_bitterm {}
 
-    # Columns right of the tracks
-    set leftvdd  [expr {$wc_track0 + ($wc_ntracks - 1) * $wc_pitch + $wc_sidevdd}]
+    # Columns
+    set shift    [expr {0.45 + $wc_nleft * $wc_tpitch}]
+    if {$wc_nleft == 0} {set shift 0.0}
+    set plx      [expr {$shift + $wc_plx}]
+    set vddx     [expr {$shift + $wc_vddx}]
+    set px       [expr {$shift + $wc_px}]
+    set nwellx   [expr {$shift + $wc_nwellx}]
+    set nlx      [expr {$shift + $wc_nlx}]
+    set vssx     [expr {$shift + $wc_vssx}]
+    set nx       [expr {$shift + $wc_nx}]
+    set track0   [expr {$shift + $wc_track0}]
+    set lasttrack [expr {$track0 + ($wc_ntracks - 1) * $wc_tpitch}]
+    set leftvdd  [expr {$lasttrack + $wc_sidevdd}]
     set leftx    [expr {$leftvdd + $wc_colvdd}]
     set wbl      [expr {$leftx + $wc_colgap}]
     set wblb     [expr {$wbl + $wc_blsep}]
@@ -323,37 +427,58 @@ proc wc_draw {} {
     set rightx   [expr {$wblb + $wc_colgap}]
     set rightvdd [expr {$rightx + $wc_colvdd}]
     set width    [expr {$rightvdd + 0.55}]
+    set place [dict create \
+        PL [list $plx    $vddx    mirror] \
+        P  [list $px     $vddx    logic] \
+        NL [list $nlx    $vssx    mirror] \
+        N  [list $nx     $vssx    logic] \
+        R  [list $rightx $rightvdd wblb] \
+        S  [list $center ""       switch]]
 
     # Device outlines, taken before the cell is opened
-    foreach spec $wc_rows {
-        if {$spec ne ""} {wc_probe {*}[lrange $spec 1 3]}
+    foreach row $wc_rows {
+        if {[lindex $row 0] eq "RAIL"} continue
+        foreach device $row {wc_probe {*}[lrange $device 2 4]}
     }
     load hoycs_wrcol
     box -1um -1um 100um 200um
     select area
     delete
 
-    # Rows
+    # Rows and control rails
     # The bitline devices change well from row to row, so a change of well
     # gets extra space and each PMOS run its own NWell.
     set y $wc_rowstart
     set well ""
     set welltop 0.0
     set wells {}
-    foreach {pdev ndev ldev rdev} $wc_rows {
-        set entries [list [list $pdev $wc_px $wc_vddx logic]]
-        if {$ndev ne ""} {lappend entries [list $ndev $wc_nx $wc_vssx logic]}
-        set kind ""
-        if {$ldev ne ""} {
-            lassign $ldev name kind w l outer inner
-            if {$outer eq "WBL" && $inner eq "WBLB"} {
-                lappend entries [list $ldev $center "" switch]
-            } else {
-                lappend entries [list $ldev $leftx $leftvdd wbl]
+    set rails {}
+    foreach row $wc_rows {
+        if {[lindex $row 0] eq "RAIL"} {
+            set yr [expr {$y - $wc_rowgap + $wc_railgap + 0.1}]
+            foreach net [lrange $row 1 end] {
+                lappend rails $net $yr
+                set yr [expr {$yr + $wc_railpitch}]
             }
-            if {$well ne "" && $kind ne $well} {set y [expr {max($y, $welltop + 0.7)}]}
+            set y [expr {$yr - $wc_railpitch + 0.1 + $wc_railgap}]
+            continue
         }
-        if {$rdev ne ""} {lappend entries [list $rdev $rightx $rightvdd wblb]}
+        set entries {}
+        set kind ""
+        foreach device $row {
+            set spec [lrange $device 1 end]
+            lassign $spec name devkind w l outer inner
+            set pos [lindex $device 0]
+            if {$pos eq "L"} {
+                lappend entries [list $spec $leftx $leftvdd wbl]
+            } else {
+                lappend entries [list $spec {*}[dict get $place $pos]]
+            }
+            if {$pos in {L R S}} {set kind $devkind}
+        }
+        if {$well ne "" && $kind ne "" && $kind ne $well} {
+            set y [expr {max($y, $welltop + 0.7)}]
+        }
         set top [wc_row $entries $y]
         if {$kind ne ""} {
             if {$kind eq "p" && $well ne "p"} {lappend wells [list $y $top]}
@@ -365,36 +490,91 @@ proc wc_draw {} {
     }
     set height [expr {$y + $wc_rowend}]
 
-    # Track assignment, lowest free track from the left
+    # Track spans
+    # A net whose lines all sit in one row is joined by its Metal3 line alone.
     set spans {}
+    set local {}
     foreach net [array names wc_lines] {
         if {$net in {WBL WBLB}} continue
         set ys {}
-        foreach line $wc_lines($net) {lappend ys [lindex $line 1]}
+        array unset reach
+        foreach line $wc_lines($net) {
+            lassign $line xt yt
+            lappend ys $yt
+            lappend reach($yt) $xt
+        }
+        set rows {}
+        foreach yt [array names reach] {
+            lappend rows [list [tcl::mathfunc::min {*}$reach($yt)] [tcl::mathfunc::max {*}$reach($yt)]]
+        }
+        if {[dict exists $rails $net]} {lappend ys [dict get $rails $net]}
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
         if {$net eq "D"} {set low 0.145}
-        foreach {rail offset w} $wc_top {
-            if {$rail eq $net} {set high [expr {$height - $offset}]}
+        if {$high - $low < 0.001 && $net ni {D SWG}} {
+            lappend local $net
+            continue
         }
-        lappend spans [list $net $low $high]
+        lappend spans [list $net $low $high $rows [expr {$high - $low}]]
     }
-    set ends {}
+
+    # Track sites
+    # Metal2 tracks sit beside the devices, alternating with Metal4 so that
+    # no two parallel neighbours share a layer. Metal4 also runs over the
+    # devices, where a track adds no length to the Metal3 lines.
+    set sites {}
+    for {set k 0} {$k < $wc_nleft} {incr k} {
+        lappend sites [list [expr {$plx - 0.90 - $k * $wc_tpitch}] [expr {$k % 2 ? "metal4" : "metal2"}]]
+    }
+    for {set k 0} {$k < $wc_ntracks} {incr k} {
+        lappend sites [list [expr {$track0 + $k * $wc_tpitch}] [expr {$k % 2 ? "metal4" : "metal2"}]]
+    }
+    for {set x [expr {$plx - 0.2}]} {$x < $nx + 0.25} {set x [expr {$x + $wc_tpitch}]} {
+        lappend sites [list $x metal4]
+    }
+
+    # Track assignment, longest span first
+    # Each span takes the free site of least estimated cost: coupling to
+    # parallel tracks on its layer plus the Metal3 added to reach the site.
+    set taken {}
     set track [dict create]
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net low high
-        set k 0
-        while {$k < [llength $ends] && [lindex $ends $k] > $low - 0.6} {incr k}
-        if {$k == [llength $ends]} {lappend ends $high} else {lset ends $k $high}
-        dict set track $net [list [expr {$wc_track0 + $k * $wc_pitch}] $low $high]
+    foreach span [lsort -real -decreasing -index 4 $spans] {
+        lassign $span net low high rows
+        set best ""
+        foreach site $sites {
+            lassign $site x layer
+            if {$net in {D SWG} && $layer ne "metal2"} continue
+            set cost 0.0
+            foreach other $taken {
+                lassign $other ox olayer olow ohigh
+                if {$olayer ne $layer} continue
+                set dx [expr {abs($x - $ox)}]
+                set run [expr {min($high, $ohigh) - max($low, $olow)}]
+                if {$dx < 0.41 && $run > -0.6} {set cost ""; break}
+                if {$run > 0 && $dx < 2.5} {set cost [expr {$cost + $run * 0.045 / ($dx - 0.2)}]}
+            }
+            if {$cost eq ""} continue
+            foreach row $rows {
+                lassign $row x1 x2
+                set cost [expr {$cost + 0.15 * (max(0.0, $x1 - $x) + max(0.0, $x - $x2))}]
+            }
+            if {$best eq "" || $cost < [lindex $best 1]} {set best [list $site $cost]}
+        }
+        if {$best eq ""} {error "wc_draw: no free track for $net"}
+        lassign [lindex $best 0] x layer
+        lappend taken [list $x $layer $low $high]
+        dict set track $net [list $x $low $high $layer]
     }
-    if {[llength $ends] > $wc_ntracks} {error "wc_draw: [llength $ends] tracks needed, $wc_ntracks drawn"}
 
     # Tracks and lines
-    foreach net [dict keys $track] {
-        lassign [dict get $track $net] x low high
-        set grow [expr {max(0.145, 0.38 - ($high - $low) / 2.0)}]
-        wc_paint metal2 [expr {$x - 0.1}] [expr {$low - $grow}] [expr {$x + 0.1}] [expr {$high + $grow}]
+    foreach net [concat [dict keys $track] $local] {
+        set x ""
+        if {[dict exists $track $net]} {
+            lassign [dict get $track $net] x low high layer
+            set grow [expr {max(0.145, 0.38 - ($high - $low) / 2.0)}]
+            wc_paint $layer [expr {$x - 0.1}] [expr {$low - $grow}] [expr {$x + 0.1}] [expr {$high + $grow}]
+            set via [expr {$layer eq "metal2" ? "via2" : "via3"}]
+        }
         foreach line $wc_lines($net) {
             lassign $line xt yt
             lappend byline($yt) $xt
@@ -406,20 +586,31 @@ proc wc_draw {} {
             # A line that ends on the switch runs on past WBLB, so both
             # bitlines see the same crossings.
             if {$x2 > $wbl && $x2 < $wblb} {set x2 [expr {$wblb + 0.35}]}
+            set short [expr {0.75 - ($x2 - $x1)}]
+            if {$short > 0} {
+                set x1 [expr {$x1 - $short / 2.0}]
+                set x2 [expr {$x2 + $short / 2.0}]
+            }
             wc_paint metal3 $x1 [expr {$yt - 0.1}] $x2 [expr {$yt + 0.1}]
-            wc_paint via2 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+            if {$x ne ""} {
+                wc_paint $via [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+            }
         }
         array unset byline
-        foreach {rail offset w} $wc_top {
-            if {$rail ne $net} continue
-            set yr [expr {$height - $offset}]
-            wc_paint via2 [expr {$x - 0.1}] [expr {$yr - 0.1}] [expr {$x + 0.1}] [expr {$yr + 0.1}]
+        if {[dict exists $rails $net]} {
+            set yr [dict get $rails $net]
+            wc_paint $via [expr {$x - 0.1}] [expr {$yr - 0.1}] [expr {$x + 0.1}] [expr {$yr + 0.1}]
         }
     }
     lassign [dict get $track D] x
     wc_label D metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.3
     lassign [dict get $track SWG] x low high
     wc_label SWG metal2 [expr {$x - 0.1}] [expr {$high - 0.3}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+
+    # Control rails
+    foreach {net yr} $rails {
+        wc_label $net metal3 0 [expr {$yr - 0.1}] $width [expr {$yr + 0.1}]
+    }
 
     # Bitlines
     foreach {net x} [list WBL $wbl WBLB $wblb] {
@@ -436,11 +627,11 @@ proc wc_draw {} {
     }
 
     # Wells and taps
-    wc_paint nwell 0 0 $wc_nwellx $height
-    wc_paint ntap [expr {$wc_vddx - 0.15}] 0.3 [expr {$wc_vddx + 0.15}] [expr {$height - 0.3}]
-    wc_paint ntapc [expr {$wc_vddx - 0.08}] 0.37 [expr {$wc_vddx + 0.08}] [expr {$height - 0.37}]
-    wc_paint ptap [expr {$wc_vssx - 0.15}] 0.3 [expr {$wc_vssx + 0.15}] [expr {$height - 0.3}]
-    wc_paint ptapc [expr {$wc_vssx - 0.08}] 0.37 [expr {$wc_vssx + 0.08}] [expr {$height - 0.37}]
+    wc_paint nwell [expr {max(0.0, $plx - 0.85)}] 0 $nwellx $height
+    wc_paint ntap [expr {$vddx - 0.15}] 0.3 [expr {$vddx + 0.15}] [expr {$height - 0.3}]
+    wc_paint ntapc [expr {$vddx - 0.08}] 0.37 [expr {$vddx + 0.08}] [expr {$height - 0.37}]
+    wc_paint ptap [expr {$vssx - 0.15}] 0.3 [expr {$vssx + 0.15}] [expr {$height - 0.3}]
+    wc_paint ptapc [expr {$vssx - 0.08}] 0.37 [expr {$vssx + 0.08}] [expr {$height - 0.37}]
     foreach block $wells {
         lassign $block low high
         wc_paint nwell [expr {$leftvdd - 0.45}] $low $width $high
@@ -449,14 +640,14 @@ proc wc_draw {} {
             wc_paint ntapc [expr {$x - 0.08}] [expr {$low + 0.37}] [expr {$x + 0.08}] [expr {$high - 0.37}]
         }
     }
-    foreach x [list $wc_vddx $wc_vssx $leftvdd $rightvdd] {
+    foreach x [list $vddx $vssx $leftvdd $rightvdd] {
         wc_paint metal1 [expr {$x - 0.17}] 0.1 [expr {$x + 0.17}] [expr {$height - 0.1}]
     }
 
-    # Rails
+    # Supply rails
     foreach {net offset w} $wc_bottom {
         wc_paint metal3 0 [expr {$offset - $w / 2.0}] $width [expr {$offset + $w / 2.0}]
-        wc_railvia [expr {$net eq "VDD" ? $wc_vddx : $wc_vssx}] $offset
+        wc_railvia [expr {$net eq "VDD" ? $vddx : $vssx}] $offset
         if {$net eq "VDD"} {
             wc_railvia $leftvdd $offset
             wc_railvia $rightvdd $offset
@@ -465,16 +656,15 @@ proc wc_draw {} {
     foreach {net offset w} $wc_top {
         set yr [expr {$height - $offset}]
         wc_label $net metal3 0 [expr {$yr - $w / 2.0}] $width [expr {$yr + $w / 2.0}]
-        if {$net in {VDD VSS}} {
-            wc_railvia [expr {$net eq "VDD" ? $wc_vddx : $wc_vssx}] $yr
-        }
+        wc_railvia [expr {$net eq "VDD" ? $vddx : $vssx}] $yr
         if {$net eq "VDD"} {
             wc_railvia $leftvdd $yr
             wc_railvia $rightvdd $yr
         }
     }
 
-    puts "hoycs_wrcol: [format %.2f $width] x [format %.2f $height] um, [llength $ends] tracks"
+    puts "hoycs_wrcol: [format %.2f $width] x [format %.2f $height] um, [llength $taken] tracks"
+    foreach {net yr} $rails {puts "hoycs_wrcol: $net rail at [format %.3f $yr] um"}
     set here [pwd]
     cd build/layout
     foreach child [cellname list children hoycs_wrcol] {
@@ -488,6 +678,7 @@ proc wc_draw {} {
 }
 
 wc_draw
+
 
 # ----------------------------------------------------------------------------
 # Window generator
@@ -539,8 +730,16 @@ proc pg_stack {x y lower upper} {
     }
 }
 
-proc pg_hwire {layer x1 x2 y} {
-    pg_rect $layer $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+# Wire between two via centres, square ends
+proc pg_line {layer x1 x2 y} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    pg_rect $layer [expr {$x1 - 0.1}] [expr {$y - 0.1}] [expr {$x2 + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal2 landing of a port, large enough for the area rule
+proc pg_land {x y} {
+    pg_via1 $x $y
+    pg_rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 proc pg_vwire {layer x y1 y2} {
@@ -648,15 +847,9 @@ proc pg_plan {devices side x0 rail} {
     }
 }
 
-proc pg_row {devices side x0 ygate yjog yrail rail} {
+proc pg_row {devices side x0 ygate yrail rail} {
     global pg_pitch pg_arm
-    if {$side eq "n"} {
-        set gate_side top
-        set sign 1.0
-    } else {
-        set gate_side bottom
-        set sign -1.0
-    }
+    set gate_side [expr {$side eq "n" ? "top" : "bottom"}]
     set xmin 1e9
     set xmax -1e9
     foreach device $devices {
@@ -678,13 +871,7 @@ proc pg_row {devices side x0 ygate yjog yrail rail} {
             set yvia [expr {$gy2 - 0.16}]
         }
         pg_via1 $x $yvia
-        if {$gate eq $rail} {
-            # A dummy's gate runs over the device to the rail
-            pg_vwire metal2 $x $yvia $yrail
-            pg_via1 $x $yrail
-        } else {
-            pg_stub $gate $x $yvia $side
-        }
+        pg_stub $gate $x $yvia $side
 
         # Drain and source strips
         foreach {terminal net offset} [list drain $drain -$pg_arm source $source $pg_arm] {
@@ -693,11 +880,13 @@ proc pg_row {devices side x0 ygate yjog yrail rail} {
                 pg_rect metal1 [expr {$xc - 0.13}] $yfar [expr {$xc + 0.13}] $yrail
                 continue
             }
+            # Out beside the gate end of the strip, so that the stub does
+            # not run along the device
             set xstub [expr {$x + $offset}]
-            pg_rect metal1 [expr {$xc - 0.13}] $yfar [expr {$xc + 0.13}] [expr {$yjog - 0.15 * $sign}]
-            pg_rect metal1 $xc [expr {$yjog - 0.15}] $xstub [expr {$yjog + 0.15}]
-            pg_via1 $xstub $yjog
-            pg_stub $net $xstub $yjog $side
+            set ynear [expr {$side eq "n" ? $gy1 - 0.34 : $gy2 + 0.34}]
+            pg_rect metal1 $xc [expr {$ynear - 0.15}] $xstub [expr {$ynear + 0.15}]
+            pg_via1 $xstub $ynear
+            pg_stub $net $xstub $ynear $side
         }
     }
     return [list $xmin $xmax]
@@ -827,7 +1016,7 @@ proc pg_block {prow nrow extra x0} {
     set yvss 0.0
     set ynjog [expr {$yvss + $pg_jog}]
     set yngate [expr {$ynjog + 0.45 + $nheight + 0.14}]
-    set nspan [pg_row $nrow n $x0 $yngate $ynjog $yvss VSS]
+    set nspan [pg_row $nrow n $x0 $yngate $yvss VSS]
 
     # Channel sized from the stub columns of both rows
     set drawn $pg_stubs
@@ -843,7 +1032,7 @@ proc pg_block {prow nrow extra x0} {
     set ypgate [expr {$ytop + 0.6 + 0.16}]
     set ypjog [expr {$ypgate + 0.45 + $pheight + 0.14}]
     set yvdd [expr {$ypjog + $pg_jog}]
-    set pspan [pg_row $prow p $x0 $ypgate $ypjog $yvdd VDD]
+    set pspan [pg_row $prow p $x0 $ypgate $yvdd VDD]
     set levels [pg_channel $tracks $ytop]
 
     set x1 [expr {min([lindex $nspan 0], [lindex $pspan 0])}]
@@ -888,71 +1077,244 @@ proc pg_fresh {cell} {
 # hoycs_delay
 # ----------------------------------------------------------------------------
 
-# Starving legs in one row between two dummies, every one drawn alike
-set pg_delay_nrow {
-    {dummy_outer  n 0.3  0.13 VSS      VSS     VSS      20}
-    {XMN4         n 0.3  0.13 sink     VBN     VSS      19}
-    {XMN5         n 0.3  0.13 legb     VBN     VSS      18}
-    {XMN6         n 0.3  0.13 legc     VBN     VSS      17}
-    {XMN7         n 0.3  0.13 legc     VBN     VSS      16}
-    {XMN8         n 0.3  0.13 legc     VBN     VSS      15}
-    {XMN9         n 0.3  0.13 legbc    VBN     VSS      14}
-    {XMN10        n 0.3  0.13 legbc    VBN     VSS      13}
-    {XMN11        n 0.3  0.13 legbc    VBN     VSS      12}
-    {dummy_inner  n 0.3  0.13 VSS      VSS     VSS      11}
-    {XMN12        n 0.6  0.13 sink     trim1b  legb     10}
-    {XMN13        n 1.2  0.13 sink     trim2b  legc     9}
-    {XMN14        n 1.2  0.13 sink     trim2b  legbcmid 8}
-    {XMN15        n 1.2  0.13 legbcmid trim1b  legbc    7}
-    {XMN1         n 0.6  0.13 ramp     IN      sink     6}
-    {XMN2         n 0.3  0.3  VSS      ramp    VSS      5}
-    {XMN3         n 0.3  0.3  VSS      trimcap VSS      4}
-    {XMN16        n 0.4  0.13 OUT      ramp    VSS      3}
-    {XMN17        n 0.15 0.13 trim0b   TRIM0   VSS      2}
-    {XMN18        n 0.15 0.13 trim1b   TRIM1   VSS      1}
-    {XMN19        n 0.15 0.13 trim2b   TRIM2   VSS      0}
+# Heights of the stage (um)
+set pg_delay_ybjog   1.6
+set pg_delay_yngate  1.94
+set pg_delay_yujog   2.75
+set pg_delay_ypgate  2.78
+set pg_delay_ypjog   3.12
+set pg_delay_ysink   3.25
+set pg_delay_yswgate 4.54
+set pg_delay_yvdd    5.4
+set pg_delay_ytrack  6.4
+
+# Lower row, gates up: ramp island, starving legs between two dummies, code
+# inverters. Each row entry is {name kind w l left gate right column}.
+set pg_delay_lower {
+    {XMN3         n 0.3  0.3  VSS      trimcap  VSS      0}
+    {XMN2         n 0.3  0.3  VSS      ramp     VSS      1}
+    {XMN16        n 0.4  0.13 OUT      ramp     VSS      2}
+    {XMN1         n 0.6  0.13 ramp     IN       sink     3}
+    {dummy_left   n 0.3  0.13 VSS      VSS      VSS      4}
+    {XMN5         n 0.3  0.13 legb     VBN      VSS      5}
+    {XMN6         n 0.3  0.13 legc     VBN      VSS      6}
+    {XMN7         n 0.3  0.13 legc     VBN      VSS      7}
+    {XMN8         n 0.3  0.13 legc     VBN      VSS      8}
+    {XMN4         n 0.3  0.13 sink     VBN      VSS      9}
+    {XMN9         n 0.3  0.13 legbc    VBN      VSS      10}
+    {XMN10        n 0.3  0.13 legbc    VBN      VSS      11}
+    {XMN11        n 0.3  0.13 legbc    VBN      VSS      12}
+    {dummy_right  n 0.3  0.13 VSS      VSS      VSS      13}
+    {XMN17        n 0.15 0.13 trim0b   TRIM0    VSS      14}
+    {XMN18        n 0.15 0.13 trim1b   TRIM1    VSS      15}
+    {XMN19        n 0.15 0.13 trim2b   TRIM2    VSS      16}
 }
 
-set pg_delay_prow {
-    {XMP1         p 0.5  0.13 ramp     IN      VDD      6}
-    {XMP2         p 0.3  0.13 ramp     trim0b  trimcap  4}
-    {XMP3         p 0.6  0.13 OUT      ramp    VDD      3}
-    {XMP4         p 0.15 0.13 trim0b   TRIM0   VDD      2}
-    {XMP5         p 0.15 0.13 trim1b   TRIM1   VDD      1}
-    {XMP6         p 0.15 0.13 trim2b   TRIM2   VDD      0}
+# Upper row: PMOS facing the lower row with gates down, and the leg switches
+# over the legs with gates up and no NWell
+set pg_delay_upper {
+    {XMP2         p 0.3  0.13 trimcap  trim0b   ramp     1}
+    {XMP3         p 0.6  0.13 OUT      ramp     VDD      2}
+    {XMP1         p 0.5  0.13 ramp     IN       VDD      3}
+    {XMN12        n 0.6  0.13 legb     trim1b   sink     5}
+    {XMN13        n 1.2  0.13 legc     trim2b   sink     7}
+    {XMN14        n 1.2  0.13 sink     trim2b   legbcmid 9}
+    {XMN15        n 1.2  0.13 legbc    trim1b   legbcmid 11}
+    {XMP4         p 0.15 0.13 trim0b   TRIM0    VDD      14}
+    {XMP5         p 0.15 0.13 trim1b   TRIM1    VDD      15}
+    {XMP6         p 0.15 0.13 trim2b   TRIM2    VDD      16}
 }
 
-set pg_delay_ports {IN OUT TRIM0 TRIM1 TRIM2 VBN}
+proc pg_column {column} {
+    global pg_delay_x0 pg_pitch
+    return [expr {$pg_delay_x0 + $column * $pg_pitch}]
+}
+
+# Gate pad of a placed device, returns the centre of its via
+proc pg_pad {geometry side} {
+    set x [dict get $geometry gate]
+    if {$side eq "top"} {
+        set y1 [dict get $geometry gy1]
+        pg_rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y1 + 0.32}]
+        return [expr {$y1 + 0.16}]
+    }
+    set y2 [dict get $geometry gy2]
+    pg_rect metal1 [expr {$x - 0.13}] [expr {$y2 - 0.32}] [expr {$x + 0.13}] $y2
+    return [expr {$y2 - 0.16}]
+}
+
+# Terminal strip to a rail, or out to a via at xstub on the jog line
+proc pg_terminal {geometry terminal side yjog xstub} {
+    set xc [dict get $geometry $terminal]
+    set yfar [expr {$side eq "top" ? [dict get $geometry ylow] : [dict get $geometry yhigh]}]
+    set sign [expr {$yjog < $yfar ? 1.0 : -1.0}]
+    if {$xstub eq ""} {
+        pg_rect metal1 [expr {$xc - 0.13}] $yfar [expr {$xc + 0.13}] $yjog
+        return
+    }
+    pg_rect metal1 [expr {$xc - 0.13}] $yfar [expr {$xc + 0.13}] [expr {$yjog - 0.15 * $sign}]
+    pg_rect metal1 $xc [expr {$yjog - 0.15}] $xstub [expr {$yjog + 0.15}]
+    pg_via1 $xstub $yjog
+}
+
+# One row of the stage, gate pads kept for the wiring
+proc pg_delay_row {devices x0 row} {
+    global pg_pitch pg_arm pg_delay_yngate pg_delay_ypgate pg_delay_yswgate
+    global pg_delay_ybjog pg_delay_yujog pg_delay_ypjog pg_delay_yvdd pg_pads
+    foreach device $devices {
+        lassign $device name kind w l left gate right column
+        set x [expr {$x0 + $column * $pg_pitch}]
+        if {$row eq "lower"} {
+            lassign [list top $pg_delay_yngate $pg_delay_ybjog 0.0] side ygate yjog yrail
+        } elseif {$kind eq "p"} {
+            lassign [list bottom $pg_delay_ypgate $pg_delay_ypjog $pg_delay_yvdd] side ygate yjog yrail
+        } else {
+            lassign [list top $pg_delay_yswgate $pg_delay_yujog ""] side ygate yjog yrail
+        }
+        set geometry [pg_mos $kind $w $l $x $ygate $side]
+        foreach {terminal net offset} [list drain $left -$pg_arm source $right $pg_arm] {
+            if {$net eq "VSS" || $net eq "VDD"} {
+                pg_terminal $geometry $terminal $side $yrail ""
+            } else {
+                pg_terminal $geometry $terminal $side $yjog [expr {$x + $offset}]
+            }
+        }
+        if {$gate eq "VSS"} {
+            # Dummy gate tied to its own source strip
+            set xs [dict get $geometry source]
+            set y1 [dict get $geometry gy1]
+            pg_rect metal1 [expr {$x - 0.13}] [expr {$y1 + 0.12}] [expr {$xs + 0.13}] [expr {$y1 + 0.32}]
+            pg_rect metal1 [expr {$xs - 0.13}] [dict get $geometry yhigh] [expr {$xs + 0.13}] [expr {$y1 + 0.32}]
+        } else {
+            set pg_pads($name) [list $x [pg_pad $geometry $side]]
+        }
+    }
+}
 
 proc pg_delay {} {
-    global pg_delay_nrow pg_delay_prow pg_delay_ports pg_pitch pg_delay_pins pg_delay_size
+    global pg_delay_lower pg_delay_upper pg_pitch pg_arm pg_stubs pg_pads pg_track
+    global pg_delay_ybjog pg_delay_yngate pg_delay_ypgate pg_delay_yujog
+    global pg_delay_ysink pg_delay_ypjog pg_delay_yvdd pg_delay_ytrack
+    global pg_delay_pins pg_delay_size pg_delay_x0
     pg_fresh hoycs_delay
+    array unset pg_pads
+    set pg_stubs {}
 
-    # Rows start clear of the origin, where the generators draw
-    set x0 20.0
-    set edge [expr {$x0 - $pg_pitch / 2.0}]
-    set extra {}
-    foreach port $pg_delay_ports {lappend extra [list $port $edge]}
-    set block [pg_block $pg_delay_prow $pg_delay_nrow $extra $x0]
-    array set level [dict get $block levels]
+    set pg_delay_x0 20.0
+    pg_delay_row $pg_delay_lower $pg_delay_x0 lower
+    pg_delay_row $pg_delay_upper $pg_delay_x0 upper
+    set ymid [expr {($pg_delay_yngate + 0.32 + $pg_delay_ypgate - 0.32) / 2.0}]
+    set ypad [expr {$pg_delay_yngate + 0.22}]
 
-    # Ports at the left edge
-    foreach port $pg_delay_ports {
-        pg_pin $port metal3 $edge $level($port)
+    # Legs to their switches overhead
+    foreach c {5 7 9 11} {
+        pg_vwire metal2 [expr {[pg_column $c] - $pg_arm}] $pg_delay_ybjog $pg_delay_yujog
     }
-    pg_pin VDD metal1 [expr {$edge + 0.3}] [dict get $block yvdd]
-    pg_pin VSS metal1 [expr {$edge + 0.3}] [dict get $block yvss]
+    foreach {first last} {6 8 10 12} {
+        set xa [expr {[pg_column $first] - $pg_arm}]
+        set xb [expr {[pg_column $last] - $pg_arm}]
+        pg_line metal2 $xa $xb $pg_delay_ybjog
+    }
+
+    # sink and legbcmid over the switches, sink on Metal3 to keep it off the
+    # switch strips
+    set xsink [expr {[pg_column 3] + $pg_arm}]
+    pg_vwire metal2 $xsink $pg_delay_ybjog $pg_delay_ysink
+    pg_via2 $xsink $pg_delay_ysink
+    pg_line metal3 $xsink [expr {[pg_column 9] - $pg_arm}] $pg_delay_ysink
+    foreach x [list [expr {[pg_column 5] + $pg_arm}] [expr {[pg_column 7] + $pg_arm}] [expr {[pg_column 9] - $pg_arm}]] {
+        pg_rect metal2 [expr {$x - 0.15}] $pg_delay_yujog [expr {$x + 0.15}] $pg_delay_ysink
+        pg_via2 $x $pg_delay_ysink
+    }
+    set xa [expr {[pg_column 9] + $pg_arm}]
+    set xb [expr {[pg_column 11] + $pg_arm}]
+    pg_line metal2 $xa $xb $pg_delay_ysink
+    pg_vwire metal2 $xa $pg_delay_yujog $pg_delay_ysink
+    pg_vwire metal2 $xb $pg_delay_yujog $pg_delay_ysink
+
+    # VBN along the leg gates
+    pg_rect metal1 [expr {[pg_column 5] - 0.13}] [expr {$pg_delay_yngate + 0.16}] \
+        [expr {[pg_column 12] + 0.13}] [expr {$pg_delay_yngate + 0.32}]
+    set xvbn [expr {[pg_column 7] + $pg_pitch / 2.0}]
+    pg_land $xvbn $ypad
+
+    # Ramp island
+    foreach c {2 3} {
+        pg_rect metal1 [expr {[pg_column $c] - 0.13}] $pg_delay_yngate [expr {[pg_column $c] + 0.13}] $pg_delay_ypgate
+    }
+    set xramp [expr {[pg_column 3] - $pg_arm}]
+    set xrampcap [expr {[pg_column 1] + $pg_arm}]
+    pg_rect metal1 [pg_column 1] [expr {$pg_delay_yngate + 0.16}] $xramp [expr {$pg_delay_yngate + 0.32}]
+    pg_vwire metal2 $xramp $pg_delay_ybjog $pg_delay_ypjog
+    pg_vwire metal2 $xrampcap $ypad $pg_delay_ypjog
+    pg_via1 $xramp $ypad
+    pg_via1 $xrampcap $ypad
+    set xout [expr {[pg_column 2] - $pg_arm}]
+    pg_vwire metal2 $xout $pg_delay_ybjog $pg_delay_ypjog
+    pg_land [pg_column 3] $ymid
+
+    # trimcap from XMP2 down to the XMN3 gate
+    set xcap [expr {[pg_column 1] - $pg_arm}]
+    pg_vwire metal2 $xcap $ypad $pg_delay_ypjog
+    pg_via1 $xcap $ypad
+    pg_rect metal1 [pg_column 0] [expr {$pg_delay_yngate + 0.16}] $xcap [expr {$pg_delay_yngate + 0.32}]
+
+    # Code inverters, input on the gate link and output up from the lower jog
+    foreach c {14 15 16} net {TRIM0 TRIM1 TRIM2} out {trim0b trim1b trim2b} {
+        pg_rect metal1 [expr {[pg_column $c] - 0.13}] $pg_delay_yngate [expr {[pg_column $c] + 0.13}] $pg_delay_ypgate
+        pg_via1 [pg_column $c] $ymid
+        pg_stub $net [pg_column $c] $ymid n
+        pg_stub $out [expr {[pg_column $c] - $pg_arm}] $pg_delay_ybjog n
+    }
+    foreach name {XMN12 XMN13 XMN14 XMN15 XMP2} net {trim1b trim2b trim2b trim1b trim0b} {
+        lassign $pg_pads($name) x y
+        pg_via1 $x $y
+        pg_stub $net $x $y n
+    }
+
+    # Code tracks above the VDD rail, ports at the island end
+    set edge [expr {[pg_column 0] - $pg_pitch / 2.0}]
+    set right [expr {[pg_column 16] + $pg_pitch / 2.0}]
+    set extra {}
+    foreach net {TRIM0 TRIM1 TRIM2} {lappend extra [list $net $edge]}
+    set tracks [pg_tracks $extra]
+    set ytop [expr {$pg_delay_ytrack + ([pg_count $tracks] - 1) * $pg_track}]
+    array set level [pg_channel $tracks $ytop]
+
+    # Rails, with taps and NWell only where the PMOS stand. Rails and wells
+    # reach the ends of the tracks, so that stages placed side by side join.
+    set outer [expr {$edge - 0.15}]
+    set outer_right [expr {$right + 0.15}]
+    pg_supply n $outer $outer_right 0.0
+    pg_rect metal1 $outer [expr {$pg_delay_yvdd - 0.3}] $outer_right [expr {$pg_delay_yvdd + 0.3}]
+    foreach {xa xb} [list $outer [expr {[pg_column 3] + 1.1}] [expr {[pg_column 14] - 1.1}] $outer_right] {
+        pg_supply p [expr {$xa + 0.1}] [expr {$xb - 0.1}] $pg_delay_yvdd
+        pg_rect nwell $xa [expr {$pg_delay_ypgate - 0.5}] $xb [expr {$pg_delay_yvdd + 0.7}]
+    }
+
+    # Ports
+    pg_pin IN metal2 [pg_column 3] $ymid
+    pg_pin OUT metal2 $xout $ymid
+    pg_pin VBN metal2 $xvbn $ypad
+    foreach net {TRIM0 TRIM1 TRIM2} {
+        pg_pin $net metal3 $edge $level($net)
+    }
+    pg_pin VDD metal1 [expr {$edge + 0.3}] $pg_delay_yvdd
+    pg_pin VSS metal1 [expr {$edge + 0.3}] 0.0
 
     lassign [pg_shift] dx dy
     select top cell
     set pg_delay_size [lrange [select bbox] 2 3]
     select clear
     array unset pg_delay_pins
-    foreach port $pg_delay_ports {
-        set pg_delay_pins($port) [list [expr {$edge - $dx}] [expr {$level($port) - $dy}]]
+    set pg_delay_pins(IN)  [list [expr {[pg_column 3] - $dx}] [expr {$ymid - $dy}]]
+    set pg_delay_pins(OUT) [list [expr {$xout - $dx}] [expr {$ymid - $dy}]]
+    set pg_delay_pins(VBN) [list [expr {$xvbn - $dx}] [expr {$ypad - $dy}]]
+    foreach net {TRIM0 TRIM1 TRIM2} {
+        set pg_delay_pins($net) [list [expr {$edge - $dx}] [expr {$level($net) - $dy}]]
     }
-    set pg_delay_pins(VDD) [list [expr {$edge - $dx}] [expr {[dict get $block yvdd] - $dy}]]
-    set pg_delay_pins(VSS) [list [expr {$edge - $dx}] [expr {[dict get $block yvss] - $dy}]]
+    set pg_delay_pins(VDD) [list [expr {$edge - $dx}] [expr {$pg_delay_yvdd - $dy}]]
+    set pg_delay_pins(VSS) [list [expr {$edge - $dx}] [expr {-$dy}]]
     pg_write hoycs_delay
 }
 
@@ -961,12 +1323,14 @@ proc pg_delay {} {
 # hoycs_pgen
 # ----------------------------------------------------------------------------
 
+# Columns run from the HOLD outputs through DWEN, WDONE and the WACT gates to
+# IWEN and the lead chain, which end under the two stages
 set pg_pgen_nrow {
-    {XMN2   n 0.8  0.13 iwenb    WACT     iwen1    0}
-    {XMN3   n 0.8  0.13 iwen1    second   VSS      1}
-    {XMN4   n 1.5  0.13 IWEN     iwenb    VSS      2}
-    {XMN7   n 0.9  0.13 dwenb    IWEN     dwen1    3}
-    {XMN8   n 0.9  0.13 dwen1    WACT     VSS      4}
+    {XMN23  n 0.6  0.13 HOLDB    holdhigh VSS      0}
+    {XMN22  n 0.15 0.13 holdhigh holdlow  VSS      1}
+    {XMN21  n 0.6  0.13 HOLD     holdlow  VSS      2}
+    {XMN24  n 0.4  0.13 holdlow  CK       VSS      3}
+    {XMN20  n 0.3  0.13 holdlow  DWEN     VSS      4}
     {XMN9   n 2.2  0.13 DWEN     dwenb    VSS      5}
     {XMN10  n 0.15 0.13 write1   DWEN     VSS      6}
     {XMN11  n 0.15 0.13 write2   write1   VSS      7}
@@ -974,23 +1338,29 @@ set pg_pgen_nrow {
     {XMN13  n 0.15 0.4  write4   write3   VSS      9}
     {XMN14  n 0.15 0.4  write5   write4   VSS      10}
     {XMN15  n 0.15 0.4  write6   write5   VSS      11}
-    {XMN16  n 0.3  0.13 wdoneb   WACT     wdone1   12}
-    {XMN17  n 0.3  0.13 wdone1   write6   VSS      13}
-    {XMN18  n 0.3  0.13 WDONE    wdoneb   VSS      14}
-    {XMN24  n 0.4  0.13 holdlow  CK       VSS      15}
-    {XMN19  n 0.3  0.13 holdlow  WACT     VSS      16}
-    {XMN20  n 0.3  0.13 holdlow  DWEN     VSS      17}
-    {XMN21  n 0.6  0.13 HOLD     holdlow  VSS      18}
-    {XMN22  n 0.15 0.13 holdhigh holdlow  VSS      19}
-    {XMN23  n 0.6  0.13 HOLDB    holdhigh VSS      20}
+    {XMN17  n 0.3  0.13 wdone1   write6   VSS      12}
+    {XMN18  n 0.3  0.13 WDONE    wdoneb   VSS      13}
+    {XMN16  n 0.3  0.13 wdoneb   WACT     wdone1   14}
+    {XMN19  n 0.3  0.13 holdlow  WACT     VSS      15}
+    {XMN8   n 0.7  0.13 dwen1    WACT     VSS      16}
+    {XMN7   n 0.7  0.13 dwenb    IWEN     dwen1    17}
+    {XMN4   n 1.5  0.13 IWEN     iwenb    VSS      18}
+    {XMN2   n 0.8  0.13 iwenb    WACT     iwen1    19}
+    {XMN3   n 0.8  0.13 iwen1    second   VSS      20}
+    {XMN25  n 0.15 0.13 lead1    WACT     VSS      21}
+    {XMN26  n 0.15 0.13 lead2    lead1    VSS      22}
+    {XMN27  n 0.15 0.13 lead3    lead2    VSS      23}
+    {XMN28  n 0.15 0.13 lead4    lead3    VSS      24}
+    {XMN29  n 0.15 0.26 lead5    lead4    VSS      25}
+    {XMN30  n 0.15 0.26 lead6    lead5    VSS      26}
 }
 
 set pg_pgen_prow {
-    {XMP6   p 0.8  0.13 iwenb    WACT     VDD      0}
-    {XMP7   p 0.8  0.13 iwenb    second   VDD      1}
-    {XMP8   p 3.0  0.13 IWEN     iwenb    VDD      2}
-    {XMP11  p 0.9  0.13 dwenb    IWEN     VDD      3}
-    {XMP12  p 0.9  0.13 dwenb    WACT     VDD      4}
+    {XMP27  p 1.2  0.13 HOLDB    holdhigh VDD      0}
+    {XMP26  p 0.3  0.13 holdhigh holdlow  VDD      1}
+    {XMP25  p 1.2  0.13 HOLD     holdlow  VDD      2}
+    {XMP28  p 1.0  0.13 hold0    CK       VDD      3}
+    {XMP24  p 1.0  0.13 holdlow  DWEN     hold1    4}
     {XMP13  p 4.4  0.13 DWEN     dwenb    VDD      5}
     {XMP14  p 0.3  0.13 write1   DWEN     VDD      6}
     {XMP15  p 0.3  0.13 write2   write1   VDD      7}
@@ -998,15 +1368,21 @@ set pg_pgen_prow {
     {XMP17  p 0.3  0.4  write4   write3   VDD      9}
     {XMP18  p 0.3  0.4  write5   write4   VDD      10}
     {XMP19  p 0.3  0.4  write6   write5   VDD      11}
-    {XMP20  p 0.3  0.13 wdoneb   WACT     VDD      12}
-    {XMP21  p 0.3  0.13 wdoneb   write6   VDD      13}
-    {XMP22  p 0.6  0.13 WDONE    wdoneb   VDD      14}
-    {XMP28  p 1.0  0.13 hold0    CK       VDD      15}
-    {XMP23  p 1.0  0.13 hold1    WACT     hold0    16}
-    {XMP24  p 1.0  0.13 holdlow  DWEN     hold1    17}
-    {XMP25  p 1.2  0.13 HOLD     holdlow  VDD      18}
-    {XMP26  p 0.3  0.13 holdhigh holdlow  VDD      19}
-    {XMP27  p 1.2  0.13 HOLDB    holdhigh VDD      20}
+    {XMP21  p 0.3  0.13 wdoneb   write6   VDD      12}
+    {XMP22  p 0.6  0.13 WDONE    wdoneb   VDD      13}
+    {XMP20  p 0.3  0.13 wdoneb   WACT     VDD      14}
+    {XMP23  p 1.0  0.13 hold1    WACT     hold0    15}
+    {XMP12  p 0.9  0.13 dwenb    WACT     VDD      16}
+    {XMP11  p 0.9  0.13 dwenb    IWEN     VDD      17}
+    {XMP8   p 3.0  0.13 IWEN     iwenb    VDD      18}
+    {XMP6   p 0.8  0.13 iwenb    WACT     VDD      19}
+    {XMP7   p 0.8  0.13 iwenb    second   VDD      20}
+    {XMP29  p 0.3  0.13 lead1    WACT     VDD      21}
+    {XMP30  p 0.3  0.13 lead2    lead1    VDD      22}
+    {XMP31  p 0.3  0.13 lead3    lead2    VDD      23}
+    {XMP32  p 0.3  0.13 lead4    lead3    VDD      24}
+    {XMP33  p 0.3  0.26 lead5    lead4    VDD      25}
+    {XMP34  p 0.3  0.26 lead6    lead5    VDD      26}
 }
 
 # Bias chain from VSS up to VDD, left to right
@@ -1104,31 +1480,22 @@ proc pg_pgen {} {
     # Bias group at the left end, then the logic rows
     set xb 22.0
     set x0 [expr {$xb + 8 * $pg_bias_pitch + 1.7 + 2.5 + $pg_pitch / 2.0}]
-    set last 0
-    foreach device $pg_pgen_nrow {set last [expr {max($last, [lindex $device end])}]}
-    set xright [expr {$x0 + ($last + 0.5) * $pg_pitch}]
     lassign [pg_bias_columns $xb] xvbn xmim xtop
+    set width [lindex $pg_delay_size 0]
 
-    # Gap columns to the two delay stages
-    set gapnets {VBN WACT second TRIM0 TRIM1 TRIM2 first}
-    array set column {}
-    set index 0
-    foreach net $gapnets {
-        set column($net) [expr {$xright + 0.8 + $index * 0.6}]
-        incr index
-    }
-    set xstrap [expr {$xright + 0.8 + $index * 0.6 + 0.4}]
-    set xdelay [expr {$xstrap + 1.3}]
+    # The stages sit above the rows, mirrored about the junction so that
+    # first stays inside the ramp islands and second comes down on XMN3.
+    set xsecond [expr {$x0 + 20 * $pg_pitch}]
+    set junction [expr {$xsecond + [lindex $pg_delay_pins(OUT) 0]}]
+    set xlead [expr {$junction + [lindex $pg_delay_pins(IN) 0]}]
+    set xbias [expr {$junction - [lindex $pg_delay_pins(VBN) 0]}]
 
-    set extra [list [list VBN $xvbn] [list VBN $xtop]]
-    foreach net {VBN WACT second} {
-        lappend extra [list $net $column($net)]
-    }
+    set extra [list [list VBN $xvbn] [list VBN $xtop] [list VBN $xbias] \
+        [list second $xsecond] [list lead6 $xlead]]
     set block [pg_block $pg_pgen_prow $pg_pgen_nrow $extra $x0]
     array set level [dict get $block levels]
     set yvss [dict get $block yvss]
     set yvdd [dict get $block yvdd]
-    set ytop [dict get $block ytop]
 
     pg_bias $xb $level(VBN) $yvss $yvdd
 
@@ -1137,100 +1504,78 @@ proc pg_pgen {} {
     pg_rect metal1 $xleft [expr {$yvss - 0.3}] [dict get $block x1] [expr {$yvss + 0.3}]
     pg_rect metal1 $xleft [expr {$yvdd - 0.3}] [dict get $block x1] [expr {$yvdd + 0.3}]
 
-    # Delay stages stacked right of the gap, both drawn alike. The second
-    # stands on the VSS rail unless a pin of a stage would run into a channel
-    # track that crosses the gap, then both move up.
-    set pins {
-        {first_stage  IN    WACT}  {first_stage  OUT   first}
-        {second_stage IN    first} {second_stage OUT   second}
-        {first_stage  TRIM0 TRIM0} {second_stage TRIM0 TRIM0}
-        {first_stage  TRIM1 TRIM1} {second_stage TRIM1 TRIM1}
-        {first_stage  TRIM2 TRIM2} {second_stage TRIM2 TRIM2}
-        {first_stage  VBN   VBN}   {second_stage VBN   VBN}
-    }
-    set width [lindex $pg_delay_size 0]
-    set height [lindex $pg_delay_size 1]
-    set ysecond [expr {$yvss - [lindex $pg_delay_pins(VSS) 1]}]
-    while {1} {
-        set ybase(second_stage) $ysecond
-        set ybase(first_stage) [expr {$ysecond + $height + 1.5}]
-        set clash 0
-        foreach pin $pins {
-            lassign $pin instance port net
-            set y [expr {$ybase($instance) + [lindex $pg_delay_pins($port) 1]}]
-            foreach other {VBN WACT second} {
-                set apart [expr {abs($y - $level($other))}]
-                if {$other ne $net && $column($net) < $column($other) && $apart < 0.6} {
-                    set clash 1
-                }
-                if {$other eq $net && $apart > 0.001 && $apart < 0.6} {
-                    set clash 1
-                }
-            }
-        }
-        if {!$clash} break
-        if {$ysecond < $yvss + 1.0} {
-            set ysecond [expr {$yvss + 1.0}]
-        } else {
-            set ysecond [expr {$ysecond + 0.2}]
-        }
-    }
-    foreach instance {first_stage second_stage} {
-        box values [pg_um $xdelay]um [pg_um $ybase($instance)]um [pg_um $xdelay]um [pg_um $ybase($instance)]um
-        getcell build/layout/hoycs_delay.mag
-        identify $instance
-        select clear
-    }
-
-    # Pins of the stages on their columns
-    array set reach {}
-    foreach pin $pins {
-        lassign $pin instance port net
+    # Stages
+    set ybase [expr {$yvdd + 1.6}]
+    box values [pg_um $junction]um [pg_um $ybase]um [pg_um $junction]um [pg_um $ybase]um
+    getcell build/layout/hoycs_delay.mag
+    identify first_stage
+    select clear
+    set xmirror [expr {$junction - $width}]
+    box values [pg_um $xmirror]um [pg_um $ybase]um [pg_um $xmirror]um [pg_um $ybase]um
+    getcell build/layout/hoycs_delay.mag
+    identify second_stage
+    select clear
+    select cell second_stage
+    sideways
+    select clear
+    foreach port [array names pg_delay_pins] {
         lassign $pg_delay_pins($port) px py
-        set x [expr {$xdelay + $px}]
-        set y [expr {$ybase($instance) + $py}]
-        pg_hwire metal3 $column($net) $x $y
-        pg_via2 $column($net) $y
-        lappend reach($net) $y
-    }
-    foreach net $gapnets {
-        set ys $reach($net)
-        if {[info exists level($net)]} {
-            lappend ys $level($net)
-            pg_via2 $column($net) $level($net)
-        }
-        set ys [lsort -real $ys]
-        pg_vwire metal2 $column($net) [lindex $ys 0] [lindex $ys end]
+        set pin(first,$port)  [list [expr {$junction + $px}] [expr {$ybase + $py}]]
+        set pin(second,$port) [list [expr {$junction - $px}] [expr {$ybase + $py}]]
     }
 
-    # Supplies of the stages, VDD from the left and VSS from the right
-    foreach instance {first_stage second_stage} {
-        set vdd($instance) [expr {$ybase($instance) + [lindex $pg_delay_pins(VDD) 1]}]
-        set vss($instance) [expr {$ybase($instance) + [lindex $pg_delay_pins(VSS) 1]}]
+    # first, over the islands on Metal3
+    lassign $pin(second,IN) xa ya
+    set xc [lindex $pin(first,OUT) 0]
+    set yfirst [expr {$ya + 1.4}]
+    foreach x [list $xa $xc] {
+        pg_via2 $x $ya
+        pg_vwire metal3 $x $ya $yfirst
     }
-    set ylow [expr {min($yvdd, $vdd(second_stage))}]
-    set yhigh [expr {max($yvdd, $vdd(first_stage))}]
-    pg_rect metal1 [dict get $block x2] [expr {$yvdd - 0.3}] [expr {$xstrap + 0.3}] [expr {$yvdd + 0.3}]
-    pg_rect metal1 [expr {$xstrap - 0.3}] [expr {$ylow - 0.3}] [expr {$xstrap + 0.3}] [expr {$yhigh + 0.3}]
-    set xend [expr {$xdelay + $width}]
-    set xvss [expr {$xend + 1.0}]
-    pg_rect metal1 [dict get $block x2] [expr {$yvss - 0.3}] [expr {$xvss + 0.3}] [expr {$yvss + 0.3}]
-    pg_rect metal1 [expr {$xvss - 0.3}] [expr {$yvss - 0.3}] [expr {$xvss + 0.3}] [expr {$vss(first_stage) + 0.3}]
-    foreach instance {first_stage second_stage} {
-        set y $vdd($instance)
-        pg_rect metal1 [expr {$xstrap - 0.3}] [expr {$y - 0.3}] [expr {$xdelay + 1.0}] [expr {$y + 0.3}]
-        set y $vss($instance)
-        pg_rect metal1 [expr {$xend - 1.0}] [expr {$y - 0.3}] [expr {$xvss + 0.3}] [expr {$y + 0.3}]
+    pg_line metal3 $xa $xc $yfirst
+
+    # second and lead6 down to their tracks on Metal4
+    foreach {stage port net} {second OUT second first IN lead6} {
+        lassign $pin($stage,$port) x y
+        pg_stack $x $y 2 4
+        pg_vwire metal4 $x $level($net) $y
+        pg_stack $x $level($net) 3 4
     }
+
+    # VBN of both stages on Metal5, joined below the stages rather than over
+    # the ramp islands, and down to the bias track
+    lassign $pin(second,VBN) xa y
+    lassign $pin(first,VBN) xc
+    set yjoin [expr {$ybase - 0.8}]
+    foreach x [list $xa $xc] {
+        pg_stack $x $y 2 5
+        pg_rect metal5 [expr {$x - 0.2}] $yjoin [expr {$x + 0.2}] $y
+    }
+    pg_rect metal5 [expr {$xa - 0.2}] [expr {$yjoin - 0.2}] [expr {$xc + 0.2}] [expr {$yjoin + 0.2}]
+    pg_stack $xa $level(VBN) 3 5
+    pg_rect metal5 [expr {$xa - 0.2}] $level(VBN) [expr {$xa + 0.2}] $yjoin
+
+    # Supplies of the stages, VDD at the left end and VSS at the right end
+    set x2 [dict get $block x2]
+    set ystagevdd [expr {$ybase + [lindex $pg_delay_pins(VDD) 1]}]
+    set ystagevss [expr {$ybase + [lindex $pg_delay_pins(VSS) 1]}]
+    set xstrap [expr {$xmirror - 0.9}]
+    pg_rect metal1 [expr {$xstrap - 0.3}] [expr {$yvdd - 0.3}] [expr {$xstrap + 0.3}] [expr {$ystagevdd + 0.3}]
+    pg_rect metal1 [expr {$xstrap - 0.3}] [expr {$ystagevdd - 0.3}] [expr {$xmirror + 0.5}] [expr {$ystagevdd + 0.3}]
+    set xstrap [expr {$junction + $width + 0.9}]
+    pg_rect metal1 [expr {$xstrap - 0.3}] [expr {$yvss - 0.3}] [expr {$xstrap + 0.3}] [expr {$ystagevss + 0.3}]
+    pg_rect metal1 [expr {$junction + $width - 0.5}] [expr {$ystagevss - 0.3}] [expr {$xstrap + 0.3}] [expr {$ystagevss + 0.3}]
+    pg_rect metal1 $x2 [expr {$yvss - 0.3}] [expr {$xstrap + 0.3}] [expr {$yvss + 0.3}]
 
     # Ports
     array set plan [dict get $block tracks]
-    foreach port {WACT CK TRIM0 TRIM1 TRIM2 IWEN DWEN HOLD HOLDB WDONE} {
-        if {[info exists plan($port)]} {
-            pg_pin $port metal3 [lindex $plan($port) 1] $level($port)
-        } else {
-            pg_pin $port metal3 $column($port) [lindex [lsort -real $reach($port)] 0]
-        }
+    foreach port {WACT CK IWEN DWEN HOLD HOLDB WDONE} {
+        pg_pin $port metal3 [lindex $plan($port) 1] $level($port)
+    }
+    foreach port {TRIM0 TRIM1 TRIM2} {
+        lassign $pin(first,$port) x y
+        pg_rect metal3 [expr {$x - 0.3}] [expr {$y - 0.1}] [expr {$x + 0.3}] [expr {$y + 0.1}]
+        pg_pin $port metal3 $x $y
     }
     pg_pin VDD metal1 [expr {$xleft + 0.3}] $yvdd
     pg_pin VSS metal1 [expr {$xleft + 0.3}] $yvss

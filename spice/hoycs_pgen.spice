@@ -55,8 +55,8 @@ XMP8   IWEN      iwenb     VDD       VDD       sg13_lv_pmos w=3u     l=0.13u  ad
 * ----------------------------------------------------------------------------
 * DWEN
 * ----------------------------------------------------------------------------
-XMN7   dwenb     IWEN      dwen1     VSS       sg13_lv_nmos w=0.9u   l=0.13u  ad=0.306p as=0.306p pd=2.48u  ps=2.48u  ; two gates after IWEN, against one from IWEN to SWG in the column
-XMN8   dwen1     WACT      VSS       VSS       sg13_lv_nmos w=0.9u   l=0.13u  ad=0.306p as=0.306p pd=2.48u  ps=2.48u
+XMN7   dwenb     IWEN      dwen1     VSS       sg13_lv_nmos w=0.7u   l=0.13u  ad=0.238p as=0.238p pd=2.08u  ps=2.08u  ; two gates after IWEN, against one from IWEN to SWG in the column
+XMN8   dwen1     WACT      VSS       VSS       sg13_lv_nmos w=0.7u   l=0.13u  ad=0.238p as=0.238p pd=2.08u  ps=2.08u  ; 0.7u holds DWEN back for the gap, which was 26 ps at ff (mean - 3 sigma) on the drawn core with 0.9u
 XMP11  dwenb     IWEN      VDD       VDD       sg13_lv_pmos w=0.9u   l=0.13u  ad=0.306p as=0.306p pd=2.48u  ps=2.48u
 XMP12  dwenb     WACT      VDD       VDD       sg13_lv_pmos w=0.9u   l=0.13u  ad=0.306p as=0.306p pd=2.48u  ps=2.48u
 XMN9   DWEN      dwenb     VSS       VSS       sg13_lv_nmos w=2.2u   l=0.13u  ad=0.748p as=0.748p pd=5.08u  ps=5.08u  ; about 80 fF of columns, control, replica and wire

@@ -61,6 +61,15 @@ and codes 2 to 5 at ss. The power-up testbench had no row in that run and was no
 now has one (first kept write), and its figures in the datasheet are from single runs. The
 leg bias takes up to 3.1 ms (ss) to settle after the supply ramp.
 
+The core (the window generator with its delay stages, and the write column) is drawn and
+passes DRC and LVS, and `signoff/hoycs_core.toml` judges its own row, the gap from switch off
+to DWEN on the extracted core at code 4. Over 30 samples at ff that gap was 45.5 ps at
+mean - 3 sigma (signoff sim of the core testbench on the extracted cells), against 30 ps.
+The macro's rows above still run on the schematic, because the drawn column's wiring
+doubles the flip write energy and shortens the sharing at tt (design notes, section 2.27).
+After the sign-off run of e5b4eba the DWEN gate's pull-down was narrowed for the drawn
+core's gap, which moves the write end at ss by about 40 ps.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind. The first runs the main job,
@@ -72,12 +81,18 @@ bash .ci/setup && make pattern CORNER=tt
 bash .ci/setup && make ci
 ```
 
-`make ci` runs the project's own tests (`tclsh tests/all.tcl`), then `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`.
+`make ci` runs the project's own tests (`tclsh tests/all.tcl`), draws the core with Magic
+(`make layout`, into `build/layout`), then runs `signoff run` on every configuration in
+`signoff/` and prints `signoff/pending`. `signoff/hoycs.toml` holds the macro's rows and
+`signoff/hoycs_core.toml` the drawn core's (DRC, LVS, extraction and its own row, core_gap).
+
+`make crossings` runs the shortest testbench of each block at the corner crossings that the
+specification's ranges allow, outside CI, and writes its table to `build/crossings`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on this machine. It runs the
+The project needs `signoff`, the sign-off tool installed on this machine, with ngspice,
+Magic and KLayout, which it calls. It runs the
 testbenches at every corner of the specification and judges each figure. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, with its reason and best figure.
@@ -89,5 +104,6 @@ testbenches at every corner of the specification and judges each figure. Only a 
 | `spice/` | one SPICE subcircuit a block, and the level netlists (array, replica, core, macro) |
 | `benches/` | ngspice testbenches, the trim search, the stimulus generator and the measurements |
 | `tests/` | tests of the measurements and the stimulus generator, planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `layout/` | the Magic Tcl script that draws the core (write column and window generator) |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `doc/` | datasheet, design review and design notes |
