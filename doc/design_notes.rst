@@ -522,7 +522,8 @@ state was still set, the release rose again and the switch reopened for
 about 0.6 ns after the write and shorted the bitlines it had just driven.
 The schematic has no such margin problem because it holds no wire inside
 the column. With both cells drawn, the generator's own wiring lengthens the
-window by about as much, and the core testbench without mismatch at code 4
+window by about as much, and the core testbench (then still with the control
+block as a schematic) without mismatch at code 4
 gave a gap of 64.7, 100.8, 43.2, 74.0 and 59.5 ps and a residual of 0.9,
 31.2, 8.7, 3.1 and 0.2 mV at tt, ss, ff, sf and fs, with no reopening of the
 switch after the write at any corner (signoff sim of the core testbench on
@@ -535,7 +536,14 @@ column's switch NOR3 falls more slowly with its wiring while DWEN follows
 IWEN by the same two gates. The DWEN gate's series NMOS pair was narrowed
 from 0.9 to 0.7 um, which holds DWEN back by about 20 ps at ff and 50 ps at
 ss. The same run then gave 45.5 ps at ff (0.5 um gave 82.7 ps but cost about
-150 ps at ss). On the schematic at ss and code 4, WDONE now rises 3.53 ns
+150 ps at ss). Those runs still held the control block, the column's cells and
+the replica as schematics, which the core row does not accept, so the core
+testbench now holds the drawn core alone: sources with the control block's
+edges at tt drive CK, WEN and WACT, and capacitors stand for the column's
+cells (30 fF on each bitline and 2.5 fF between them) and for the replica's
+and control block's inputs. Its 30 samples at ff gave a gap of 37.1 ps at
+mean - 3 sigma, and without mismatch 81.7, 131.7, 97.3 and 74.7 ps at tt,
+ss, sf and fs (signoff sim of the core testbench on the extracted cells). On the schematic at ss and code 4, WDONE now rises 3.53 ns
 and the input latches reopen 4.34 ns after CLK rising, against 3.49 and
 4.30 ns before (scratch runs of the core testbench).
 

@@ -63,7 +63,7 @@ leg bias takes up to 3.1 ms (ss) to settle after the supply ramp.
 
 The core (the window generator with its delay stages, and the write column) is drawn and
 passes DRC and LVS, and `signoff/hoycs_core.toml` judges its own row, the gap from switch off
-to DWEN on the extracted core at code 4. Over 30 samples at ff that gap was 45.5 ps at
+to DWEN on the extracted core alone at code 4. Over 30 samples at ff that gap was 37.1 ps at
 mean - 3 sigma (signoff sim of the core testbench on the extracted cells), against 30 ps.
 The macro's rows above still run on the schematic, because the drawn column's wiring
 doubles the flip write energy and shortens the sharing at tt (design notes, section 2.27).
