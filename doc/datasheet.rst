@@ -161,10 +161,11 @@ The timing figures below come from the schematic and name the run that gave them
 ==========
 
 The figures of the specification's rows are listed below, from the sign-off run named in
-the heading of the table, on the schematic. Each trimmed figure is at the code that the
+the heading of the table, on the schematic except the core's gap, which is from the
+extracted core. Each trimmed figure is at the code that the
 testbench's search picked at that corner.
 
-.. list-table:: Sign-off run of commit e5b4eba
+.. list-table:: Sign-off run of commit a184bab
    :header-rows: 1
    :widths: 34 30 16 20
 
@@ -181,11 +182,11 @@ testbench's search picked at that corner.
      - 0
      - met
    * - Non-flip saving
-     - 70.5 to 71.3%
+     - 70.6 to 71.4%
      - at least 60%
      - met
    * - Flip saving
-     - 5.5% at tt, 4.0 to 5.4% at ff, sf and fs, -6.1% at ss
+     - 5.5% at tt, 4.0 to 5.4% at ff, sf and fs, -6.2% at ss
      - at least 25%
      - open
    * - Flip saving, tt
@@ -193,11 +194,15 @@ testbench's search picked at that corner.
      - at least 35%
      - stretch
    * - Residual at window end, mean + 3 sigma
-     - at most 72.7 mV (ss)
+     - at most 70.2 mV (ss)
      - at most 100 mV
      - met
    * - Gap, switch off to DWEN, mean - 3 sigma
-     - at least 36.5 ps (ff)
+     - at least 52.7 ps (ff)
+     - at least 30 ps
+     - met
+   * - Gap on the extracted core alone, mean - 3 sigma
+     - at least 37.1 ps (ff)
      - at least 30 ps
      - met
    * - Average power, tt
@@ -213,7 +218,7 @@ testbench's search picked at that corner.
      - within ±10 mV
      - open
    * - Window tracking over 0 to 85 C
-     - 17.8 to 81.9%
+     - 17.8 to 81.8%
      - at most 15%
      - open
 

@@ -660,11 +660,15 @@ minutes a corner. The budget of 240 CPU-minutes is exceeded.
 
 Since that run, the window testbench copies its untrimmed run from the
 search where the search has already run code 4, and the core configuration
-adds 150 runs of the core testbench (about 20 s each at tt without other
-load, so about 50 run-minutes) and its DRC, LVS and extraction (under a
-minute). The power-up testbench adds five runs of 2 to 5 minutes. The
+adds 150 runs of the core testbench and its DRC, LVS and extraction (under
+a minute). The power-up testbench adds five runs of 2 to 5 minutes. The
 whole sign-off therefore stays well above 240 CPU-minutes, which is not
-met.
+met. In the whole sign-off run of commit a184bab (`.ci/run` in a clean
+clone, 50 minutes of wall time) the run folders' time stamps give pattern
+61.6, energy 26.5, window 193.2 over 150 runs, offset 34.6 over 60, tracking
+23.7, power-up 16.9, power 6.9, trim write 2.6, crossing 1.0 and the core
+testbench 9.4 run-minutes over 150 runs, about 376 in all, with eight runs
+sharing the eight cores.
 
 5. Energy ledger
 ================
