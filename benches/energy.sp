@@ -27,10 +27,14 @@ reset
 tran 5p 62n
 wrdata energy_trimmed.txt v(clk) i(vvddc) i(vvddp) i(vvddw) i(vvddr)
 
-* untrimmed code
-alterparam code=4
-reset
-tran 5p 62n
-wrdata energy_untrimmed.txt v(clk) i(vvddc) i(vvddp) i(vvddw) i(vvddr)
+* untrimmed code, run once where it is the trimmed one too
+if trim_code eq 4
+  shell cp energy_trimmed.txt energy_untrimmed.txt
+else
+  alterparam code=4
+  reset
+  tran 5p 62n
+  wrdata energy_untrimmed.txt v(clk) i(vvddc) i(vvddp) i(vvddw) i(vvddr)
+end
 .endc
 .end

@@ -9,6 +9,7 @@ HOYCS window testbench: residual and gap at window end
 .include column_loads_estimated.inc
 .include stimulus/window.inc
 .save v(clk) v(pass) v(vdd) v(swg0) v(wbl0) v(wblb0) v(dwen)
++ v(xrep.rswg) v(xrep.rwbl) v(xrep.rwblb) v(xrep.xsa.setpass) v(xrep.xsa.setfail)
 
 * ------------------------------------------------------------------------------
 * Search and measurement
@@ -19,7 +20,7 @@ HOYCS window testbench: residual and gap at window end
 .control
 set wr_singlescale
 set wr_vecnames
-set search_save = ( v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen) )
+set search_save = ( v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen) v(xrep.rswg) v(xrep.rwbl) v(xrep.rwblb) v(xrep.xsa.setpass) v(xrep.xsa.setfail) )
 .endc
 .include search.inc
 
@@ -34,15 +35,19 @@ end
 alterparam code=$&use
 reset
 tran 20p 25.6n
-wrdata window_trimmed.txt v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen)
-* A search that reached code 4 has already run it with the same step.
-if trim_code gt 4
-  shell cp search_code4.txt window_untrimmed.txt
+wrdata window_trimmed.txt v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen) v(xrep.rswg) v(xrep.rwbl) v(xrep.rwblb) v(xrep.xsa.setpass) v(xrep.xsa.setfail)
+* Code 4 is run once only, by the search or as the trimmed code.
+if trim_code eq 4
+  shell cp window_trimmed.txt window_untrimmed.txt
 else
-  alterparam code=4
-  reset
-  tran 20p 25.6n
-  wrdata window_untrimmed.txt v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen)
+  if trim_code gt 4
+    shell cp search_code4.txt window_untrimmed.txt
+  else
+    alterparam code=4
+    reset
+    tran 20p 25.6n
+    wrdata window_untrimmed.txt v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen) v(xrep.rswg) v(xrep.rwbl) v(xrep.rwblb) v(xrep.xsa.setpass) v(xrep.xsa.setfail)
+  end
 end
 .endc
 .end

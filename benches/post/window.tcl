@@ -23,4 +23,20 @@ foreach {suffix file} {"" window_trimmed.txt _untrimmed window_untrimmed.txt} {
     }
     puts [format "residual%s_mv = %.4g" $suffix [expr {1e3 * [worst_of $residuals max]}]]
     puts [format "gap%s_ps = %.4g" $suffix [expr {1e12 * [worst_of $gaps min]}]]
+
+    # Replica bitlines from its switch off to the comparator's decision, as
+    # one line's largest move and as the change of their difference
+    set off [cross $time [column $waves v(xrep.rswg)] [expr {$vdd / 2}] fall 1 $start]
+    set detectors [list [column $waves v(xrep.xsa.setpass)] [column $waves v(xrep.xsa.setfail)]]
+    set decided [decision_time $time $detectors [expr {$vdd / 2}] $off [lindex $time end]]
+    if {$decided eq ""} {
+        puts "replica_undecided$suffix = 1"
+        continue
+    }
+    set lines [list [column $waves v(xrep.rwbl)] [column $waves v(xrep.rwblb)]]
+    set difference [lmap a [lindex $lines 0] b [lindex $lines 1] {expr {$a - $b}}]
+    puts "replica_undecided$suffix = 0"
+    puts [format "replica_move%s_mv = %.4g" $suffix [expr {1e3 * [input_kick $time $lines $off $decided]}]]
+    puts [format "replica_difference_move%s_mv = %.4g" $suffix \
+        [expr {1e3 * [input_kick $time [list $difference] $off $decided]}]]
 }
