@@ -9,14 +9,16 @@ namespace eval hoycs::stimulus {
     # ------------------------------------------------------------------------
     # Pin timing, seconds
     # ------------------------------------------------------------------------
-    # Write inputs change 0.5 ns after CLK rising and the read address 0.5 ns
+    # Write inputs change 0.8 ns after CLK rising and the read address 0.5 ns
     # after CLK falling, which is just after their hold times, so every cycle
-    # exercises the capture latches at their limit.
+    # exercises the capture latches at their limit. WEN reaches the far
+    # column's data latch 0.6 ns after CLK at ss with the drawn column wiring.
     variable timing [dict create \
         period      5.0e-9 \
         rise        1.0e-9 \
         fall        3.5e-9 \
-        hold        0.5e-9 \
+        hold        0.8e-9 \
+        read_hold   0.5e-9 \
         edge        50e-12 \
         q_valid     1.2e-9 \
         q_margin    50e-12]
@@ -126,7 +128,7 @@ namespace eval hoycs::stimulus {
             }
             # Each cycle's inputs are applied just after the previous edge's hold.
             if {$key eq "ra"} {
-                set time [expr {($index - 1) * $period + [timing fall] + [timing hold]}]
+                set time [expr {($index - 1) * $period + [timing fall] + [timing read_hold]}]
             } else {
                 set time [expr {($index - 1) * $period + [timing rise] + [timing hold]}]
             }

@@ -76,7 +76,7 @@ falling.
 A write starts at CLK rising when WE (or TRIM_EN) is high. The input latches close two gates
 after the edge and stay closed until the self-timed end of the write, and WEN, which rises
 two gates after the edge, closes each column's data latch, so WE, WA and D need a hold time
-of 0.5 ns and may change after it. WACT starts the window generator. A flip column's release
+of 0.8 ns and may change after it. WACT starts the window generator. A flip column's release
 turns off the header and the footer that its two bitline inverters share, and the switch
 opens once the footer is off. IWEN, from the trimmed stages, closes the switch, and DWEN,
 two gates later, turns the header and footer on with the new data and raises the write
@@ -133,7 +133,7 @@ The timing figures below come from the schematic and name the run that gave them
      - Value
      - Run
    * - Write input hold after CLK rising
-     - 0.5 ns
+     - 0.8 ns
      - pattern testbench, which changes the inputs then
    * - Read data valid after CLK falling, every corner
      - 1.2 ns
@@ -240,9 +240,9 @@ commit that drew them.
      - Area
      - Extracted wiring
    * - hoycs_wrcol
-     - 17.00 x 70.47 um
-     - 1198 um2
-     - 137 fF
+     - 21.45 x 36.37 um
+     - 780 um2
+     - 100 fF
    * - hoycs_delay
      - 37.7 x 9.85 um
      - 371 um2
@@ -253,13 +253,13 @@ commit that drew them.
      - 165 fF
 
 In the write column WBL and WBLB and the devices on them are mirrored about the sharing
-switch, and their extracted capacitances are 8.80 and 8.83 fF. The control nets WEN, CSEN,
+switch, and their extracted capacitances are 5.67 and 5.64 fF. The control nets WEN, CSEN,
 DWEN and IWEN cross the column on Metal3 rails, so sixteen columns placed side by side join
 them. In each delay stage the eight starving legs lie in one row and one orientation
 between two dummies, and the two stages of the generator are drawn alike.
 
 .. image:: figures/hoycs_wrcol_layout.png
-   :width: 20%
+   :width: 35%
 
 .. image:: figures/hoycs_pgen_layout.png
    :width: 90%

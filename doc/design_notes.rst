@@ -359,9 +359,32 @@ does not load the bitlines. The table below gives the sigma and the
 Four times the latch area and twice the input area took 3.2 mV off the
 sigma, and the kickback grew from 128 mV in attempt 2 to 200 mV with the
 wider inputs, while the budget needs the sigma near 3 mV. Sizing cannot reach that
-within the bitline's 37 fF, so the comparator keeps its first sizing and
-the row stays in signoff/pending until an offset trim or an auto-zeroed
-input stage is built.
+within the bitline's 37 fF.
+
+A fourth attempt put a two-stage preamplifier with stored offset in front of
+the StrongARM. Each bitline reaches it through a 10.6 fF series capacitor and
+a 2 um transmission gate. While RWEN is low the capacitors sit on VREF and
+the divider midpoint, the first stage's gates are tied to its drains, and
+the latch side of each 46 fF output capacitor is held at the divider's 3/4
+tap, so the offset of both stages is stored and the threshold is taken
+through the same input pair. The stages are resistor-loaded pairs with
+resistor tails and a gain of 3 to 3.5 each. Over 30 samples the offset was
+-3.7 to +4.8 mV at tt (sigma 1.4 mV) and -6.2 to +7.0 mV at ss (sigma
+2.2 mV) at mean -/+ 3 sigma, with a kickback of at most 3.2 mV and the
+slowest decision 1.48 ns after the switch gate falls at ss (offset
+testbench, signoff sim on a scratch copy). Each input loads its bitline with
+14.4 fF by the charge of a 0 to VDD ramp, and the trim current rises from 30
+to about 120 uA. In the window testbench on the schematic at ss, with the
+replica's wire loads cut to keep that total, the search then picked code 1
+in all 30 samples, so code 0 passed, and left 94.9 mV on column 0 at mean +
+3 sigma. With the wire loads left as they were it picked code 2 and left
+55.4 mV without mismatch, against code 4 and 15.3 mV with the present
+comparator. The replica passes early because its bitlines, at the rails,
+are switched onto input capacitors that hold VREF and the midpoint, which
+takes about a tenth of their difference before the window opens. The input
+switches must close on the bitlines before they are driven, or the stored
+levels must sit at the rails. The rebuilt comparator is therefore not built
+in, and the row stays in signoff/pending.
 
 2.24 Window tracking
 --------------------
@@ -547,7 +570,7 @@ ss, sf and fs (signoff sim of the core testbench on the extracted cells). On the
 and the input latches reopen 4.34 ns after CLK rising, against 3.49 and
 4.30 ns before (scratch runs of the core testbench).
 
-The macro's rows still run on the schematic. With the drawn cells in the
+The macro's rows then still ran on the schematic. With the drawn cells in the
 macro configuration and the other fifteen columns' estimated loads raised
 to their drawn wiring (WEN 160, DWEN 125 and IWEN 70 fF), the window
 testbench at tt picked code 1 and left a residual of 49 mV at nominal
@@ -556,9 +579,65 @@ the 100 mV row. The energy testbench in the same set-up at tt gave a flip
 write of 210 fJ (column 150.9, generator 38.0, WEN 19.5 fJ) against 100 fJ
 on the schematic, a non-flip write of 75.6 fJ against 215 fJ for the
 conventional write, and savings of 2.3% and 64.8%:
-the drawn wiring doubles what a write toggles. The column's schematic needs the drawn cell's wire loads,
-and its release NOR3, footer AOI21 and switch NOR3 sized for them, before
-the macro is signed off on the drawn core.
+the drawn wiring doubled what a write toggles. The column was therefore
+redrawn before the macro was moved onto the drawn core (section 2.28).
+
+2.28 Macro on the drawn core
+----------------------------
+
+The column was drawn a third time, with two bays of four logic devices a row
+beside the bitline devices, the rows ordered so that each net's devices sit
+in neighbouring rows, Metal3 lines that do not overlap sharing a slot, and the
+tracks on Metal4 over the bays. The cell went from 17.00 x 70.47 um to
+21.45 x 36.37 um and its wiring from 137 to 100 fF (WBL 5.67 and WBLB 5.64 fF,
+WEN 7.9, DWEN 6.7, IWEN 2.7, release 7.5 and footer gate 6.0 fF). About a
+quarter of a femtofarad sits on each of the 176 via stacks, mostly the
+fringe of the Metal1 strip and the Metal2 pad, so a lower figure needs
+another wiring scheme (lines on Metal2 straight over the vias, tracks on
+Metal3) rather than another row order.
+
+On a scratch copy the macro configuration was run with the three drawn cells
+given their layouts, and the other fifteen columns' load on WEN, DWEN and
+IWEN in the core fixture set to fifteen times a drawn column's gate and wire
+plus an estimated 15 fF of undrawn route (166, 140 and 76 fF). With these
+loads the replica's switch opened 100 ps before column 0's at ss without mismatch, because RWEN drives one column
+with the same driver ratio as WEN but without WEN's long rise, so the
+replica passed at a code that left column 0 at 52.7 mV (window testbench,
+signoff sim, code 3). Narrowing the RWEN driver from 0.45/0.22 um to
+0.30/0.15 um put the replica's switch 20 ps ahead of column 0's. The
+search then picked code 4 at ss and left 24.2 mV, and code 1 at tt with
+6.4 mV (signoff sim without mismatch). The core testbench with these loads
+gave a gap of 106.8 ps at ff, mean - 3 sigma over 30 samples, and 50.1 ps
+with the estimated loads that it keeps.
+
+On the drawn core a flip write at tt costs 186.6 fJ against 187.1 fJ for the
+conventional one, a saving of 0.3%, and a non-flip write 67.8 fJ, a saving of
+63.8% (energy testbench, signoff sim without mismatch). The column's own
+supply takes 125.6 fJ of the flip write, the generator's sixteenth 39.7 fJ and
+WEN's 19.8 fJ, against 78.4, 30.8 and 4.5 fJ on the schematic of the first
+ledger (section 5). At ff the savings are -0.2% and 63.9%. The drawn wiring
+of the column's logic and control nets costs about as much as the bitline
+charge that sharing saves.
+
+The pattern testbench on the drawn macro at ss without mismatch read nine of
+its twenty words wrong: eight read back as all ones and one conventional
+write was lost (95 bit errors). WEN reaches the far column's data latch
+0.6 ns after CLK at ss with the drawn wiring, past the 0.5 ns input hold, so
+the hold was raised to 0.8 ns, but the run with 0.5 ns gave 107 errors and
+the one with 0.8 ns 95, so the hold is not the main cause. Upsizing the WEN
+driver to twice its width gained only 60 ps. The cause is not found yet. The
+window testbench on the drawn macro at ss over 30 samples gave a residual of
+114.8 mV at mean + 3 sigma, with codes 1 to 5 picked, against the 100 mV
+row, with the present comparator, and 26.1 mV with codes 5 and 6 with the
+rebuilt one of section 2.23, whose replica bitlines move by only 12 to 14 mV
+between switch off and the decision, against 108 to 117 mV before. The power
+testbench on the drawn macro at tt gave 0.686 mW, against the 0.6 mW row and
+0.439 mW on the schematic. The macro's rows therefore still run on the
+schematic, with the estimated column loads and the 0.8 ns hold, and the drawn
+core is signed off in its own configuration. The drawn loads, the narrower
+RWEN driver and the rebuilt comparator were not built in, because on the
+schematic they made the replica pass at codes too short for column 0 at ss
+(section 2.23).
 
 3. Block findings not yet mended
 ================================
@@ -593,7 +672,8 @@ a row or a margin.
    * - hoycs_sa
      - A decision pulls the replica's bitlines down by about 150 mV in common
        (scratch window run at tt). The replica's driver waits for the
-       decision and then restores them, so no row is touched.
+       decision and then restores them, so no row is touched. The window
+       testbench now prints this move as replica_move_mv.
    * - hoycs_pgen
      - The trim range is off centre. Code 0 passes at tt and ff (window
        testbench without mismatch, section 2.22), so a guarded code between
@@ -659,7 +739,8 @@ testbench was not run, as no row used it then; single runs took 2 to 5
 minutes a corner. The budget of 240 CPU-minutes is exceeded.
 
 Since that run, the window testbench copies its untrimmed run from the
-search where the search has already run code 4, and the core configuration
+search where the search has already run code 4, and the window and energy
+testbenches copy it from the trimmed run where the trimmed code is 4, and the core configuration
 adds 150 runs of the core testbench and its DRC, LVS and extraction (under
 a minute). The power-up testbench adds five runs of 2 to 5 minutes. The
 whole sign-off therefore stays well above 240 CPU-minutes, which is not

@@ -17,9 +17,12 @@ set wc_tpitch    0.45
 set wc_rowgap    0.25
 set wc_pad       0.64
 
-# Columns, left to right: tracks, mirrored PMOS, VDD, PMOS, mirrored NMOS,
-# VSS, NMOS, tracks, then the bitline devices. The left tracks shift every
-# column below to the right by their own width.
+# Bay columns from the bay's left edge: mirrored PMOS, VDD, PMOS, mirrored
+# NMOS, VSS, NMOS. The bays sit side by side after the D track, and the
+# bitline devices follow the last bay.
+set wc_left      0.90
+set wc_bays      2
+set wc_baypitch  7.60
 set wc_plx       0.80
 set wc_vddx      1.80
 set wc_px        2.80
@@ -27,15 +30,16 @@ set wc_nwellx    3.65
 set wc_nlx       4.50
 set wc_vssx      5.50
 set wc_nx        6.50
-set wc_track0    7.85
-set wc_nleft     4
-set wc_ntracks   4
 
-# Bitline device columns, mirrored about the bitline pair
-set wc_sidevdd   0.50
+# Bitline device columns from the last NMOS column, mirrored about the
+# bitline pair, and the height and spacing of their NWell blocks, whose GDS
+# carries nBuLay
+set wc_sidevdd   1.40
 set wc_colvdd    0.85
 set wc_colgap    0.80
 set wc_blsep     1.20
+set wc_wellmin   2.40
+set wc_wellspace 1.60
 
 # Supply rails: name, centre from the cell edge, width
 set wc_bottom {
@@ -47,141 +51,123 @@ set wc_top {
     VDD   1.40  0.40
 }
 
-# Control rails and row margins
+# Control rails, row margins and the height a row is planned with
 set wc_railpitch 1.20
 set wc_railgap   0.50
 set wc_rowstart  1.95
 set wc_rowend    1.95
+set wc_rowplan   3.00
 
 # Rows from the bottom. A device is pos name kind w l outer inner gate, with
-# pos PL or NL (left of the supply strip, mirrored), P or N (right of it),
-# L or R (WBL or WBLB side) and S (between the bitlines). RAIL places
+# pos PLk or NLk (bay k, left of its supply strip, mirrored), Pk or Nk (right
+# of it), L or R (WBL or WBLB side) and S (between the bitlines). RAIL places
 # control rails across the cell at that height.
 set wc_rows {
+    {RAIL WEN DWEN}
     {
-        {PL XMP5  p 0.22 0.13 VDD   dl    dlb}
-        {P  XMP33 p 0.30 0.13 VDD   preb  pre}
-        {NL XMN5  n 0.15 0.13 VSS   dl    dlb}
-        {N  XMN33 n 0.15 0.13 VSS   preb  pre}
+        {P1  XMP3  p 0.22 0.13 VDD   d1    D}
+        {NL1 XMN3  n 0.15 0.13 VSS   d2    D}
+        {N1  XMN4  n 0.15 0.13 d2    dlb   wenb}
+        {PL2 XMP7  p 0.15 0.13 d3    dlb   wenb}
+        {P2  XMP4  p 0.22 0.13 d1    dlb   WEN}
+        {NL2 XMN7  n 0.15 0.13 dlb   d4    WEN}
     }
     {
-        {PL XMP18 p 0.15 0.13 VDD   dwb   csenb}
-        {P  XMP32 p 0.30 0.13 p2    pre   WEN}
-        {NL XMN18 n 0.22 0.13 VSS   w2    csenb}
-        {N  XMN17 n 0.22 0.13 w2    w1    WEN}
-        {L  XMP34 p 0.40 0.13 VDD   WBL   preb}
-        {R  XMP35 p 0.40 0.13 VDD   WBLB  preb}
+        {P1  XMP15 p 0.60 0.13 r2    rel   wenb}
+        {NL1 XMN15 n 0.15 0.13 VSS   rel   wenb}
+        {N1  XMN1  n 0.15 0.13 VSS   wenb  WEN}
+        {PL2 XMP1  p 0.22 0.13 VDD   wenb  WEN}
+        {P2  XMP6  p 0.15 0.26 VDD   d3    dl}
+        {NL2 XMN6  n 0.15 0.26 VSS   d4    dl}
+        {L   XMN9  n 0.15 0.13 x     WBL   dlb}
+        {R   XMN8  n 0.15 0.13 x     WBLB  dl}
     }
     {
-        {PL XMP3  p 0.22 0.13 VDD   d1    D}
-        {P  XMP4  p 0.22 0.13 d1    dlb   WEN}
-        {NL XMN3  n 0.15 0.13 VSS   d2    D}
-        {N  XMN4  n 0.15 0.13 d2    dlb   wenb}
+        {PL1 XMP14 p 0.60 0.13 r2    r1    DWEN}
+        {P1  XMP16 p 0.15 0.13 VDD   dwb   DWEN}
+        {NL1 XMN16 n 0.22 0.13 w1    dwb   DWEN}
+        {N1  XMN17 n 0.22 0.13 w1    w2    WEN}
+        {PL2 XMP17 p 0.15 0.13 VDD   dwb   WEN}
+        {P2  XMP5  p 0.22 0.13 VDD   dl    dlb}
+        {N2  XMN5  n 0.15 0.13 VSS   dl    dlb}
+        {L   XMP9  p 0.15 0.13 x     WBL   dl}
+        {R   XMP8  p 0.15 0.13 x     WBLB  dlb}
     }
     {
-        {PL XMP6  p 0.15 0.26 VDD   d3    dl}
-        {P  XMP7  p 0.15 0.13 d3    dlb   wenb}
-        {NL XMN6  n 0.15 0.26 VSS   d4    dl}
-        {N  XMN7  n 0.15 0.13 d4    dlb   WEN}
+        {PL1 XMP13 p 0.60 0.13 VDD   r1    flipb}
+        {NL1 XMN13 n 0.15 0.13 VSS   rel   flipb}
+        {N1  XMN14 n 0.15 0.13 VSS   rel   DWEN}
+        {PL2 XMP31 p 0.30 0.13 p2    p1    DWEN}
+        {P2  XMP32 p 0.30 0.13 p2    pre   WEN}
+        {NL2 XMN31 n 0.15 0.13 VSS   pre   DWEN}
+        {N2  XMN32 n 0.15 0.13 VSS   pre   WEN}
     }
     {
-        {PL XMP1  p 0.22 0.13 VDD   wenb  WEN}
-        {P  XMP17 p 0.15 0.13 VDD   dwb   WEN}
-        {NL XMN1  n 0.15 0.13 VSS   wenb  WEN}
-        {N  XMN32 n 0.15 0.13 VSS   pre   WEN}
-        {L  XMN9  n 0.15 0.13 x     WBL   dlb}
-        {R  XMN8  n 0.15 0.13 x     WBLB  dl}
-    }
-    {RAIL WEN CSEN DWEN}
-    {
-        {PL XMP16 p 0.15 0.13 VDD   dwb   DWEN}
-        {P  XMP14 p 0.60 0.13 r1    r2    DWEN}
-        {NL XMN14 n 0.15 0.13 VSS   rel   DWEN}
-        {N  XMN16 n 0.22 0.13 w1    dwb   DWEN}
-        {L  XMP9  p 0.15 0.13 x     WBL   dl}
-        {R  XMP8  p 0.15 0.13 x     WBLB  dlb}
+        {PL1 XMP12 p 0.22 0.13 VDD   f2    rel}
+        {P1  XMP11 p 0.22 0.13 f2    flipb x}
+        {NL1 XMN12 n 0.22 0.13 VSS   f1    rel}
+        {N1  XMN11 n 0.22 0.13 VSS   f1    x}
+        {P2  XMP33 p 0.30 0.13 VDD   preb  pre}
+        {NL2 XMN33 n 0.15 0.13 VSS   preb  pre}
+        {L   XMP34 p 0.40 0.13 VDD   WBL   preb}
+        {R   XMP35 p 0.40 0.13 VDD   WBLB  preb}
     }
     {
-        {PL XMP30 p 0.30 0.13 VDD   p1    CSEN}
-        {P  XMP31 p 0.30 0.13 p1    p2    DWEN}
-        {NL XMN30 n 0.15 0.13 VSS   pre   CSEN}
-        {N  XMN31 n 0.15 0.13 VSS   pre   DWEN}
+        {P1  XMP10 p 0.15 0.13 VDD   flipb CSEN}
+        {NL1 XMN10 n 0.22 0.13 f1    flipb CSEN}
+        {N1  XMN30 n 0.15 0.13 VSS   pre   CSEN}
+        {PL2 XMP30 p 0.30 0.13 VDD   p1    CSEN}
+        {P2  XMPH  p 1.20 0.13 VDD   hd    rel}
+        {L   XMP28 p 0.80 0.13 hd    WBL   qb}
+        {R   XMP29 p 0.80 0.13 hd    WBLB  q}
+    }
+    {RAIL CSEN}
+    {
+        {P1  XMP2  p 0.15 0.13 VDD   csenb CSEN}
+        {NL1 XMN2  n 0.15 0.13 VSS   csenb CSEN}
+        {N1  XMN18 n 0.22 0.13 VSS   w2    csenb}
+        {PL2 XMP24 p 0.22 0.13 qb    q1    ft}
+        {P2  XMP26 p 0.15 0.26 VDD   q3    q}
+        {NL2 XMN27 n 0.15 0.13 q4    qb    ft}
+        {N2  XMN26 n 0.15 0.26 VSS   q4    q}
     }
     {
-        {PL XMP2  p 0.15 0.13 VDD   csenb CSEN}
-        {P  XMP10 p 0.15 0.13 VDD   flipb CSEN}
-        {NL XMN2  n 0.15 0.13 VSS   csenb CSEN}
-        {N  XMN10 n 0.22 0.13 f1    flipb CSEN}
+        {PL1 XMP20 p 0.45 0.13 VDD   w4    dwb}
+        {P1  XMP18 p 0.15 0.13 VDD   dwb   csenb}
+        {NL1 XMN21 n 0.15 0.13 VSS   w3    dwb}
+        {N1  XMN20 n 0.15 0.13 w3    ft    csenb}
+        {PL2 XMP23 p 0.22 0.13 VDD   q1    dl}
+        {P2  XMP27 p 0.15 0.13 q3    qb    ftb}
+        {NL2 XMN24 n 0.15 0.13 q2    qb    ftb}
+        {N2  XMN23 n 0.15 0.13 VSS   q2    dl}
+        {S   XMP40 p 2.00 0.13 WBL   WBLB  swgb}
     }
     {
-        {PL XMP12 p 0.22 0.13 VDD   f2    rel}
-        {P  XMP11 p 0.22 0.13 f2    flipb x}
-        {NL XMN12 n 0.22 0.13 VSS   f1    rel}
-        {N  XMN11 n 0.22 0.13 VSS   f1    x}
+        {P1  XMP21 p 0.45 0.13 w4    ft    rel}
+        {NL1 XMN19 n 0.30 0.13 VSS   ft    rel}
+        {N1  XMN22 n 0.15 0.13 VSS   ftb   ft}
+        {PL2 XMP22 p 0.15 0.13 VDD   ftb   ft}
+        {P2  XMP39 p 0.30 0.13 VDD   swgb  SWG}
+        {NL2 XMN39 n 0.30 0.13 VSS   swgb  SWG}
+        {S   XMN40 n 2.00 0.13 WBL   WBLB  SWG}
     }
     {
-        {PL XMP13 p 0.60 0.13 VDD   r1    flipb}
-        {P  XMP15 p 0.60 0.13 r2    rel   wenb}
-        {NL XMN13 n 0.15 0.13 VSS   rel   flipb}
-        {N  XMN15 n 0.15 0.13 VSS   rel   wenb}
+        {PL1 XMP19 p 0.45 0.13 VDD   w4    csenb}
+        {P1  XMP36 p 0.80 0.13 VDD   s1    csenb}
+        {NL1 XMN36 n 0.15 0.13 VSS   SWG   csenb}
+        {N1  XMN38 n 0.15 0.13 VSS   SWG   ft}
+        {PL2 XMP38 p 0.80 0.13 s2    SWG   ft}
+        {NL2 XMNF  n 0.80 0.13 VSS   fd    ft}
+        {L   XMN28 n 0.50 0.13 fd    WBL   qb}
+        {R   XMN29 n 0.50 0.13 fd    WBLB  q}
     }
     {
-        {PL XMP19 p 0.45 0.13 VDD   w4    csenb}
-        {P  XMP20 p 0.45 0.13 VDD   w4    dwb}
-        {NL XMN21 n 0.15 0.13 VSS   w3    dwb}
-        {N  XMN20 n 0.15 0.13 w3    ft    csenb}
-    }
-    {
-        {PL XMPH  p 1.20 0.13 VDD   hd    rel}
-        {P  XMP21 p 0.45 0.13 w4    ft    rel}
-        {NL XMN19 n 0.30 0.13 VSS   ft    rel}
-    }
-    {
-        {PL XMP22 p 0.15 0.13 VDD   ftb   ft}
-        {NL XMN22 n 0.15 0.13 VSS   ftb   ft}
-        {N  XMNF  n 0.80 0.13 VSS   fd    ft}
-    }
-    {
-        {PL XMP23 p 0.22 0.13 VDD   q1    dl}
-        {P  XMP24 p 0.22 0.13 q1    qb    ft}
-        {NL XMN23 n 0.15 0.13 VSS   q2    dl}
-        {N  XMN24 n 0.15 0.13 q2    qb    ftb}
-    }
-    {
-        {PL XMP26 p 0.15 0.26 VDD   q3    q}
-        {P  XMP27 p 0.15 0.13 q3    qb    ftb}
-        {NL XMN26 n 0.15 0.26 VSS   q4    q}
-        {N  XMN27 n 0.15 0.13 q4    qb    ft}
-    }
-    {
-        {PL XMP25 p 0.22 0.13 VDD   q     qb}
-        {NL XMN25 n 0.15 0.13 VSS   q     qb}
-    }
-    {
-        {L  XMP28 p 0.80 0.13 hd    WBL   qb}
-        {R  XMP29 p 0.80 0.13 hd    WBLB  q}
-    }
-    {
-        {PL XMP36 p 0.80 0.13 VDD   s1    csenb}
-        {P  XMP37 p 0.80 0.13 s1    s2    IWEN}
-        {NL XMN36 n 0.15 0.13 VSS   SWG   csenb}
-        {N  XMN37 n 0.15 0.13 VSS   SWG   IWEN}
-        {L  XMN28 n 0.50 0.13 fd    WBL   qb}
-        {R  XMN29 n 0.50 0.13 fd    WBLB  q}
+        {N1  XMN37 n 0.15 0.13 VSS   SWG   IWEN}
+        {PL2 XMP37 p 0.80 0.13 s2    s1    IWEN}
+        {P2  XMP25 p 0.22 0.13 VDD   q     qb}
+        {NL2 XMN25 n 0.15 0.13 VSS   q     qb}
     }
     {RAIL IWEN}
-    {
-        {P  XMP38 p 0.80 0.13 s2    SWG   ft}
-        {NL XMN38 n 0.15 0.13 VSS   SWG   ft}
-    }
-    {
-        {PL XMP39 p 0.30 0.13 VDD   swgb  SWG}
-        {NL XMN39 n 0.30 0.13 VSS   swgb  SWG}
-        {S  XMN40 n 2.00 0.13 WBL   WBLB  SWG}
-    }
-    {
-        {S  XMP40 p 2.00 0.13 WBL   WBLB  swgb}
-    }
 }
 
 # ------------------------------------------------------------------------------
@@ -190,6 +176,10 @@ set wc_rows {
 
 proc wc_snap {value} {
     return [format %.3fum [expr {round($value / $::wc_grid) * $::wc_grid}]]
+}
+
+proc wc_round {value} {
+    return [expr {round($value / $::wc_grid) * $::wc_grid}]
 }
 
 proc wc_paint {layer x1 y1 x2 y2} {
@@ -234,24 +224,126 @@ proc wc_params {kind w l} {
              viasrc 0 viadrn 0 viagate 0]]
 }
 
-# Device with its channel centred on (x, y); returns terminal geometry.
-# The kit's generators draw at the origin of the edit cell, so each size is
-# drawn once in its own cell and placed as an instance.
-proc wc_device {kind w l x y} {
+# Terminal geometry of a device with its channel centred on (x, y)
+proc wc_terminals {kind w l x y} {
     set shape [wc_probe $kind $w $l]
     lassign [dict get $shape chan] cx1 cy1 cx2 cy2
-    set ox [expr {$x - ($cx1 + $cx2) / 2.0}]
-    set oy [expr {$y - ($cy1 + $cy2) / 2.0}]
-    box [wc_snap $ox] [wc_snap $oy] [wc_snap $ox] [wc_snap $oy]
-    getcell [wc_devcell $kind $w $l] child 0 0
+    set ox [wc_round [expr {$x - ($cx1 + $cx2) / 2.0}]]
+    set oy [wc_round [expr {$y - ($cy1 + $cy2) / 2.0}]]
     lassign [dict get $shape diffc] dx1 dy1 dx2 dy2
     lassign [dict get $shape gate] gx1 gy1 gx2 gy2
     return [dict create \
+        ox     $ox \
+        oy     $oy \
         left   [expr {$ox + $dx1 + 0.08}] \
         right  [expr {$ox + $dx2 - 0.08}] \
         cbot   [expr {$oy + $dy1}] \
         ctop   [expr {$oy + $dy2}] \
         gy     [expr {$oy + ($gy1 + $gy2) / 2.0}]]
+}
+
+# Device with its channel centred on (x, y); returns terminal geometry.
+# The kit's generators draw at the origin of the edit cell, so each size is
+# drawn once in its own cell and placed as an instance.
+proc wc_device {kind w l x y} {
+    set term [wc_terminals $kind $w $l $x $y]
+    set ox [dict get $term ox]
+    set oy [dict get $term oy]
+    box [wc_snap $ox] [wc_snap $oy] [wc_snap $ox] [wc_snap $oy]
+    getcell [wc_devcell $kind $w $l] child 0 0
+    return $term
+}
+
+# Terminals of one placed entry as {net x side pad term}, side diff or gate
+proc wc_pins {entry y} {
+    lassign $entry spec x rail role
+    lassign $spec name kind w l outer inner gate
+    set term [wc_terminals $kind $w $l $x $y]
+    set left [dict get $term left]
+    set right [dict get $term right]
+    if {$role in {wblb mirror}} {
+        set diff [list $outer $right outer $inner $left inner]
+    } else {
+        set diff [list $outer $left outer $inner $right inner]
+    }
+    set pad [dict get {logic right mirror right wbl left wblb right switch upright} $role]
+    set pins {}
+    foreach {net xt which} $diff {
+        lappend pins [list $net $xt diff $pad $which]
+    }
+    lappend pins [list $gate [expr {($left + $right) / 2.0}] gate $pad gate]
+    return $pins
+}
+
+# Metal1 bridges of a row as {index1 index2 term}. A PMOS right of its VDD
+# strip faces the next NMOS column with no strip between them, and so does
+# an NMOS right of its VSS strip with the next bay's mirrored PMOS. Facing
+# drains of one net are joined at the contacts and gates of one net at the
+# gate contacts, which leaves one stack for the pair.
+proc wc_bridges {entries} {
+    set bays $::wc_bays
+    set pairs {}
+    for {set k 1} {$k <= $bays} {incr k} {
+        lappend pairs P$k NL$k
+        if {$k < $bays} {lappend pairs N$k PL[expr {$k + 1}]}
+    }
+    set index [dict create]
+    set i 0
+    foreach entry $entries {
+        dict set index [lindex $entry 4] $i
+        incr i
+    }
+    set bridges {}
+    foreach {left right} $pairs {
+        if {![dict exists $index $left] || ![dict exists $index $right]} continue
+        set a [dict get $index $left]
+        set b [dict get $index $right]
+        lassign [lindex $entries $a 0] name1 kind1 w1 l1 outer1 inner1 gate1
+        lassign [lindex $entries $b 0] name2 kind2 w2 l2 outer2 inner2 gate2
+        if {$inner1 eq $inner2 && $inner1 ni {VDD VSS}} {lappend bridges [list $a $b inner]}
+        set gy1 [dict get [wc_terminals $kind1 $w1 $l1 0 0] gy]
+        set gy2 [dict get [wc_terminals $kind2 $w2 $l2 0 0] gy]
+        if {$gate1 eq $gate2 && abs($gy1 - $gy2) < 0.001} {lappend bridges [list $a $b gate]}
+    }
+    return $bridges
+}
+
+# Terminals of a row as {net x side pad index term bridged}, with the right
+# terminal of each bridge left out
+proc wc_rowpins {entries y} {
+    set bridges [wc_bridges $entries]
+    set dropped {}
+    set kept {}
+    foreach bridge $bridges {
+        lassign $bridge a b which
+        lappend dropped "$b $which"
+        lappend kept "$a $which"
+    }
+    set pins {}
+    set i 0
+    foreach entry $entries {
+        foreach pin [wc_pins $entry $y] {
+            lassign $pin net xt side pad which
+            if {"$i $which" in $dropped} continue
+            lappend pins [list $net $xt $side $pad $i $which [expr {"$i $which" in $kept}]]
+        }
+        incr i
+    }
+    return $pins
+}
+
+# Metal3 line over the via stacks at xs. A line that ends on the switch runs
+# on past WBLB, so both bitlines see the same crossings.
+proc wc_extent {xs} {
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
+    if {$x2 > $::wc_wbl && $x2 < $::wc_wblb} {set x2 [expr {$::wc_wblb + 0.35}]}
+    set short [expr {0.75 - ($x2 - $x1)}]
+    if {$short > 0} {
+        set x1 [expr {$x1 - $short / 2.0}]
+        set x2 [expr {$x2 + $short / 2.0}]
+    }
+    return [list $x1 $x2]
 }
 
 # Via stack from a Metal1 strip to a Metal3 line, its Metal2 pad running
@@ -263,6 +355,14 @@ proc wc_stack {x y pad} {
         right   {wc_paint metal2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + $::wc_pad}] [expr {$y + 0.1}]}
         left    {wc_paint metal2 [expr {$x - $::wc_pad}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]}
         upright {wc_paint metal2 [expr {$x - 0.145}] [expr {$y - 0.3}] [expr {$x + 0.145}] [expr {$y + 0.3}]}
+    }
+}
+
+proc wc_padspan {x pad} {
+    switch $pad {
+        right   {return [list [expr {$x - 0.145}] [expr {$x + $::wc_pad}]]}
+        left    {return [list [expr {$x - $::wc_pad}] [expr {$x + 0.145}]]}
+        upright {return [list [expr {$x - 0.145}] [expr {$x + 0.145}]]}
     }
 }
 
@@ -284,24 +384,69 @@ proc wc_railvia {x y} {
     wc_paint metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+proc wc_via {layer x y} {
+    set via [expr {$layer eq "metal2" ? "via2" : "via3"}]
+    wc_paint $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 # ------------------------------------------------------------------------------
 # Row placement
 # ------------------------------------------------------------------------------
 
-# Place one row of devices with their Metal3 line slots and return the
-# row's top extent. Each entry is {spec x rail role}, where rail is the x of
-# the supply strip for a VDD or VSS outer terminal and role is logic, mirror
-# (outer terminal on the right), wbl (bitline on the right), wblb (bitline on
-# the left) or switch.
-proc wc_row {entries bottom} {
-    global wc_pitch wc_lines
+# Lines of one row as {net side x1 x2 slot}. A net's stacks on one side of
+# the devices share one Metal3 line, which also reaches the net's track.
+# Lines that do not overlap share a slot, left edge first.
+proc wc_slots {entries tracks} {
+    set groups [dict create]
+    foreach pin [wc_rowpins $entries 0.0] {
+        lassign $pin net xt side pad index which bridged
+        if {$net in {VDD VSS WBL WBLB}} continue
+        dict lappend groups "$net $side" [list $xt $pad $bridged]
+    }
+    set lines {}
+    dict for {key stacks} $groups {
+        lassign $key net side
+        # a bridged pair that is the whole net needs no line
+        if {[llength $stacks] == 1 && [lindex $stacks 0 2] && ![dict exists $tracks $net]} continue
+        set xs {}
+        set spans {}
+        foreach stack $stacks {
+            lassign $stack xt pad bridged
+            lappend xs $xt
+            lappend spans {*}[wc_padspan $xt $pad]
+        }
+        if {[dict exists $tracks $net]} {lappend xs [lindex [dict get $tracks $net] 0]}
+        lassign [wc_extent $xs] x1 x2
+        set low [tcl::mathfunc::min $x1 {*}$spans]
+        set high [tcl::mathfunc::max $x2 {*}$spans]
+        lappend lines [list $net $side $x1 $x2 $low $high]
+    }
+    set placed {}
+    foreach side {diff gate} {
+        set ends {}
+        foreach line [lsort -real -index 4 $lines] {
+            lassign $line net lside x1 x2 low high
+            if {$lside ne $side} continue
+            set slot 0
+            while {$slot < [llength $ends] && [lindex $ends $slot] > $low - 0.25} {incr slot}
+            if {$slot == [llength $ends]} {lappend ends $high} else {lset ends $slot $high}
+            lappend placed [list $net $side $x1 $x2 $slot]
+        }
+    }
+    return $placed
+}
+
+# Place one row of devices and its lines and return the row's top extent.
+# Each entry is {spec x rail role}, where rail is the x of the supply strip
+# for a VDD or VSS outer terminal and role is logic, mirror (outer terminal
+# on the right), wbl (bitline on the right), wblb (bitline on the left) or
+# switch. tracks holds {x layer} for every net with a track.
+proc wc_row {entries bottom tracks} {
+    global wc_pitch wc_touch
     set below 0.0
     set above 0.0
-    set gatenets {}
-    set diffnets {}
     foreach entry $entries {
-        lassign $entry spec
-        lassign $spec name kind w l outer inner gate
+        lassign [lindex $entry 0] name kind w l
         set shape [wc_probe $kind $w $l]
         lassign [dict get $shape chan] cx1 cy1 cx2 cy2
         lassign [dict get $shape poly] px1 py1 px2 py2
@@ -309,17 +454,15 @@ proc wc_row {entries bottom} {
         set mid [expr {($cy1 + $cy2) / 2.0}]
         set below [expr {max($below, $mid - min($py1, $fy1))}]
         set above [expr {max($above, max($py2, $fy2) - $mid)}]
-        if {$gate ni $gatenets} {lappend gatenets $gate}
-        foreach net [list $outer $inner] {
-            if {$net ni {VDD VSS WBL WBLB} && $net ni $diffnets} {lappend diffnets $net}
-        }
     }
-    foreach net $gatenets {
-        if {$net in $diffnets} {error "wc_row: $net is both gate and diffusion"}
+    set lines [wc_slots $entries $tracks]
+    set ndiff 0
+    foreach line $lines {
+        lassign $line net side x1 x2 slot
+        if {$side eq "diff"} {set ndiff [expr {max($ndiff, $slot + 1)}]}
     }
 
     # Devices
-    set ndiff [llength $diffnets]
     set below [expr {max($below, 0.3, ($ndiff - 1) * $wc_pitch + 0.40)}]
     set yc [expr {$bottom + $below}]
     set shapes {}
@@ -332,64 +475,71 @@ proc wc_row {entries bottom} {
         set topgate [expr {max($topgate, [dict get $term gy])}]
     }
 
-    # Line slots
+    # Slot heights
     # The first diffusion slot sits 60 nm below the channel centre, so that
     # its via keeps Metal1 spacing to the gate contact of a 0.15 um device.
-    set slot [dict create]
-    set i 0
-    foreach net $diffnets {
-        dict set slot $net [expr {$yc - 0.06 - $i * $wc_pitch}]
-        incr i
-    }
     set gbase [expr {max($topgate, $yc - 0.06 + $wc_pitch)}]
-    set i 0
-    foreach net $gatenets {
-        dict set slot $net [expr {$gbase + $i * $wc_pitch}]
-        incr i
+    set slot [dict create]
+    set top [expr {$yc + $above}]
+    set low [expr {$yc - $below}]
+    foreach line $lines {
+        lassign $line net side x1 x2 index
+        if {$side eq "diff"} {
+            set y [expr {$yc - 0.06 - $index * $wc_pitch}]
+        } else {
+            set y [expr {$gbase + $index * $wc_pitch}]
+        }
+        dict set slot "$net $side" $y
+        wc_paint metal3 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+        if {[dict exists $tracks $net]} {
+            lassign [dict get $tracks $net] xt layer
+            wc_via $layer $xt $y
+            lappend wc_touch($net) $y
+        }
+        set top [expr {max($top, $y + 0.145)}]
+        set low [expr {min($low, $y - 0.145)}]
     }
 
     # Terminals
-    set top [expr {$yc + $above}]
-    set low [expr {$yc - $below}]
-    foreach item $shapes {
-        lassign $item spec term rail role
-        lassign $spec name kind w l outer inner gate
+    foreach bridge [wc_bridges $entries] {
+        lassign $bridge a b which
+        set term1 [lindex $shapes $a 1]
+        set term2 [lindex $shapes $b 1]
+        if {$which eq "inner"} {
+            set c1 [expr {max([dict get $term1 cbot], [dict get $term2 cbot])}]
+            set c2 [expr {min([dict get $term1 ctop], [dict get $term2 ctop])}]
+            wc_paint metal1 [expr {[dict get $term1 right] - 0.13}] $c1 [expr {[dict get $term2 left] + 0.13}] [expr {max($c2, $c1 + 0.16)}]
+        } else {
+            set gy [dict get $term1 gy]
+            set x1 [expr {([dict get $term1 left] + [dict get $term1 right]) / 2.0}]
+            set x2 [expr {([dict get $term2 left] + [dict get $term2 right]) / 2.0}]
+            wc_paint metal1 [expr {$x1 - 0.08}] [expr {$gy - 0.08}] [expr {$x2 + 0.08}] [expr {$gy + 0.08}]
+        }
+    }
+    foreach pin [wc_rowpins $entries $yc] {
+        lassign $pin net xt side pad index which
+        lassign [lindex $shapes $index] spec term rail role
         set cbot [dict get $term cbot]
         set ctop [dict get $term ctop]
-        set left [dict get $term left]
-        set right [dict get $term right]
-        if {$role in {wblb mirror}} {
-            set pins [list $outer $right $inner $left]
-        } else {
-            set pins [list $outer $left $inner $right]
-        }
-        set pad [dict get {logic right mirror right wbl left wblb right switch upright} $role]
-        foreach {net xt} $pins {
-            if {$net in {VDD VSS}} {
-                wc_paint metal1 [expr {min($rail, $xt) - 0.13}] $cbot [expr {max($rail, $xt) + 0.13}] [expr {max($ctop, $cbot + 0.16)}]
-                continue
-            }
-            if {$net in {WBL WBLB}} {
-                lappend ::wc_bitterm [list $net $xt $cbot $ctop $role]
-                continue
-            }
-            set y [dict get $slot $net]
-            lassign [wc_strip $xt $cbot $ctop $y 0] s1 s2
-            wc_stack $xt $y $pad
-            lappend wc_lines($net) [list $xt $y]
-            set low [expr {min($low, $s1)}]
-        }
-        set y [dict get $slot $gate]
-        set gx [expr {([dict get $term left] + [dict get $term right]) / 2.0}]
         set gy [dict get $term gy]
-        lassign [wc_strip $gx [expr {$gy - 0.08}] [expr {$gy + 0.08}] $y 1] s1 s2
-        wc_stack $gx $y $pad
-        lappend wc_lines($gate) [list $gx $y]
-        set top [expr {max($top, $s2)}]
-    }
-    foreach net [dict keys $slot] {
-        set top [expr {max($top, [dict get $slot $net] + 0.145)}]
-        set low [expr {min($low, [dict get $slot $net] - 0.145)}]
+        if {$net in {VDD VSS}} {
+            wc_paint metal1 [expr {min($rail, $xt) - 0.13}] $cbot [expr {max($rail, $xt) + 0.13}] [expr {max($ctop, $cbot + 0.16)}]
+            continue
+        }
+        if {$net in {WBL WBLB}} {
+            lappend ::wc_bitterm [list $net $xt $cbot $ctop $role]
+            continue
+        }
+        if {![dict exists $slot "$net $side"]} continue
+        set y [dict get $slot "$net $side"]
+        if {$side eq "diff"} {
+            lassign [wc_strip $xt $cbot $ctop $y 0] s1 s2
+            set low [expr {min($low, $s1)}]
+        } else {
+            lassign [wc_strip $xt [expr {$gy - 0.08}] [expr {$gy + 0.08}] $y 1] s1 s2
+            set top [expr {max($top, $s2)}]
+        }
+        wc_stack $xt $y $pad
     }
     if {$low < $bottom - 0.001} {error "wc_row: row below its bottom by [expr {$bottom - $low}]"}
     return $top
@@ -399,27 +549,42 @@ proc wc_row {entries bottom} {
 # Write column cell
 # ------------------------------------------------------------------------------
 
+# Close the last NWell block of the bitline devices and return its top. The
+# kit reads an NWell under 2.28 um across as a pnp, so a short block is
+# grown upwards.
+proc wc_wellclose {name} {
+    upvar $name wells
+    lassign [lindex $wells end] low high
+    set high [expr {max($high, $low + $::wc_wellmin)}]
+    lset wells end 1 $high
+    return $high
+}
+
 proc wc_draw {} {
-    global wc_rows wc_bottom wc_top wc_lines wc_pitch wc_tpitch wc_rowgap
-    global wc_rowstart wc_rowend wc_railpitch wc_railgap
-    global wc_plx wc_vddx wc_px wc_nwellx wc_nlx wc_vssx wc_nx wc_track0 wc_ntracks wc_nleft
+    global wc_rows wc_bottom wc_top wc_touch wc_pitch wc_tpitch wc_rowgap
+    global wc_rowstart wc_rowend wc_railpitch wc_railgap wc_rowplan wc_wellmin wc_wellspace
+    global wc_plx wc_vddx wc_px wc_nwellx wc_nlx wc_vssx wc_nx
+    global wc_left wc_bays wc_baypitch
     global wc_sidevdd wc_colvdd wc_colgap wc_blsep
-    array unset wc_lines
+    array unset wc_touch
     set ::wc_bitterm {}
 
     # Columns
-    set shift    [expr {0.45 + $wc_nleft * $wc_tpitch}]
-    if {$wc_nleft == 0} {set shift 0.0}
-    set plx      [expr {$shift + $wc_plx}]
-    set vddx     [expr {$shift + $wc_vddx}]
-    set px       [expr {$shift + $wc_px}]
-    set nwellx   [expr {$shift + $wc_nwellx}]
-    set nlx      [expr {$shift + $wc_nlx}]
-    set vssx     [expr {$shift + $wc_vssx}]
-    set nx       [expr {$shift + $wc_nx}]
-    set track0   [expr {$shift + $wc_track0}]
-    set lasttrack [expr {$track0 + ($wc_ntracks - 1) * $wc_tpitch}]
-    set leftvdd  [expr {$lasttrack + $wc_sidevdd}]
+    set place [dict create]
+    set bays {}
+    for {set k 1} {$k <= $wc_bays} {incr k} {
+        set origin [expr {$wc_left + ($k - 1) * $wc_baypitch}]
+        foreach item {plx vddx px nwellx nlx vssx nx} {
+            set $item [expr {$origin + [set wc_$item]}]
+        }
+        lappend bays [list $plx $vddx $nwellx $vssx $nx]
+        dict set place PL$k [list $plx $vddx mirror]
+        dict set place P$k  [list $px  $vddx logic]
+        dict set place NL$k [list $nlx $vssx mirror]
+        dict set place N$k  [list $nx  $vssx logic]
+    }
+    set firstplx [lindex $bays 0 0]
+    set leftvdd  [expr {$nx + $wc_sidevdd}]
     set leftx    [expr {$leftvdd + $wc_colvdd}]
     set wbl      [expr {$leftx + $wc_colgap}]
     set wblb     [expr {$wbl + $wc_blsep}]
@@ -427,19 +592,123 @@ proc wc_draw {} {
     set rightx   [expr {$wblb + $wc_colgap}]
     set rightvdd [expr {$rightx + $wc_colvdd}]
     set width    [expr {$rightvdd + 0.55}]
-    set place [dict create \
-        PL [list $plx    $vddx    mirror] \
-        P  [list $px     $vddx    logic] \
-        NL [list $nlx    $vssx    mirror] \
-        N  [list $nx     $vssx    logic] \
-        R  [list $rightx $rightvdd wblb] \
-        S  [list $center ""       switch]]
+    set ::wc_wbl $wbl
+    set ::wc_wblb $wblb
+    dict set place L [list $leftx  $leftvdd  wbl]
+    dict set place R [list $rightx $rightvdd wblb]
+    dict set place S [list $center ""        switch]
 
     # Device outlines, taken before the cell is opened
     foreach row $wc_rows {
         if {[lindex $row 0] eq "RAIL"} continue
         foreach device $row {wc_probe {*}[lrange $device 2 4]}
     }
+
+    # Row plan
+    # Each net records the rows and sides it appears on and the x of its
+    # stacks in each row. Rows are counted at an estimated height until
+    # they are drawn.
+    set plan {}
+    set rownet [dict create]
+    set estimate 0.0
+    set heights {}
+    foreach row $wc_rows {
+        if {[lindex $row 0] eq "RAIL"} {
+            lappend plan [list RAIL [lrange $row 1 end]]
+            foreach net [lrange $row 1 end] {
+                dict lappend rownet $net [list [llength $plan] rail $estimate]
+            }
+            lappend heights $estimate
+            set estimate [expr {$estimate + $wc_railpitch * [llength $row]}]
+            continue
+        }
+        set entries {}
+        foreach device $row {
+            set spec [lrange $device 1 end]
+            lappend entries [list $spec {*}[dict get $place [lindex $device 0]] [lindex $device 0]]
+        }
+        lappend plan [list ROW $entries]
+        foreach pin [wc_rowpins $entries 0.0] {
+            lassign $pin net xt side
+            if {$net in {VDD VSS WBL WBLB}} continue
+            dict lappend rownet $net [list [llength $plan] $side $estimate $xt]
+        }
+        lappend heights $estimate
+        set estimate [expr {$estimate + $wc_rowplan}]
+    }
+
+    # Track spans
+    # A net whose stacks all sit on one side of one row is joined by its
+    # Metal3 line alone.
+    set spans {}
+    dict for {net stacks} $rownet {
+        set places {}
+        set rows {}
+        array unset reach
+        foreach stack $stacks {
+            lassign $stack index side y xt
+            set key "$index $side"
+            if {$key ni $places} {lappend places $key}
+            if {$index ni $rows} {lappend rows $index}
+            if {$side ne "rail"} {lappend reach($key) $xt}
+        }
+        if {[llength $places] == 1 && $net ni {D SWG}} continue
+        set first [tcl::mathfunc::min {*}$rows]
+        set last [tcl::mathfunc::max {*}$rows]
+        set low [lindex $heights [expr {$first - 1}]]
+        set high [lindex $heights [expr {$last - 1}]]
+        if {$net eq "D"} {set low 0.0; set first 0}
+        set lines {}
+        foreach key [array names reach] {
+            lappend lines [list [tcl::mathfunc::min {*}$reach($key)] [tcl::mathfunc::max {*}$reach($key)]]
+        }
+        lappend spans [list $net $first $last $low $high $lines [expr {$high - $low + 0.01 * [llength $places]}]]
+    }
+
+    # Track sites
+    # Metal4 runs over the devices, where a track crosses the Metal3 lines
+    # and adds little to them. D takes the Metal2 site left of the first bay
+    # and leaves the cell at its bottom edge.
+    set sites {}
+    lappend sites [list [expr {$firstplx - 0.90}] metal2]
+    for {set x [expr {$firstplx - 0.2}]} {$x < $nx + 0.25} {set x [expr {$x + $wc_tpitch}]} {
+        lappend sites [list $x metal4]
+    }
+
+    # Track assignment, longest span first
+    # Each span takes the free site of least estimated cost: coupling to
+    # parallel tracks on its layer plus the Metal3 added to reach the site.
+    # Two tracks on one site never share a row.
+    set taken {}
+    set tracks [dict create]
+    foreach span [lsort -real -decreasing -index 6 $spans] {
+        lassign $span net first last low high lines
+        set best ""
+        foreach site $sites {
+            lassign $site x layer
+            if {($net eq "D") != ($layer eq "metal2")} continue
+            set cost 0.0
+            foreach other $taken {
+                lassign $other ox olayer ofirst olast olow ohigh
+                if {$olayer ne $layer} continue
+                set dx [expr {abs($x - $ox)}]
+                if {$dx < 0.41 && $first <= $olast && $ofirst <= $last} {set cost ""; break}
+                set run [expr {min($high, $ohigh) - max($low, $olow)}]
+                if {$run > 0 && $dx < 2.5} {set cost [expr {$cost + $run * 0.045 / ($dx - 0.2)}]}
+            }
+            if {$cost eq ""} continue
+            foreach line $lines {
+                lassign $line x1 x2
+                set cost [expr {$cost + 0.15 * (max(0.0, $x1 - $x) + max(0.0, $x - $x2))}]
+            }
+            if {$best eq "" || $cost < [lindex $best 1]} {set best [list $site $cost]}
+        }
+        if {$best eq ""} {error "wc_draw: no free track for $net"}
+        lassign [lindex $best 0] x layer
+        lappend taken [list $x $layer $first $last $low $high]
+        dict set tracks $net [list $x $layer]
+    }
+
     load hoycs_wrcol
     box -1um -1um 100um 200um
     select area
@@ -453,159 +722,57 @@ proc wc_draw {} {
     set welltop 0.0
     set wells {}
     set rails {}
-    foreach row $wc_rows {
-        if {[lindex $row 0] eq "RAIL"} {
+    foreach item $plan {
+        lassign $item type content
+        if {$type eq "RAIL"} {
             set yr [expr {$y - $wc_rowgap + $wc_railgap + 0.1}]
-            foreach net [lrange $row 1 end] {
+            foreach net $content {
                 lappend rails $net $yr
+                lappend wc_touch($net) $yr
                 set yr [expr {$yr + $wc_railpitch}]
             }
             set y [expr {$yr - $wc_railpitch + 0.1 + $wc_railgap}]
             continue
         }
-        set entries {}
         set kind ""
-        foreach device $row {
-            set spec [lrange $device 1 end]
-            lassign $spec name devkind w l outer inner
-            set pos [lindex $device 0]
-            if {$pos eq "L"} {
-                lappend entries [list $spec $leftx $leftvdd wbl]
-            } else {
-                lappend entries [list $spec {*}[dict get $place $pos]]
-            }
-            if {$pos in {L R S}} {set kind $devkind}
+        foreach entry $content {
+            if {[lindex $entry 3] in {wbl wblb switch}} {set kind [lindex $entry 0 1]}
         }
         if {$well ne "" && $kind ne "" && $kind ne $well} {
+            if {$well eq "p"} {set welltop [wc_wellclose wells]}
             set y [expr {max($y, $welltop + 0.7)}]
         }
-        set top [wc_row $entries $y]
+        if {$kind eq "p" && $well ne "p" && [llength $wells]} {
+            set y [expr {max($y, [lindex $wells end 1] + $wc_wellspace)}]
+        }
+        set top [wc_row $content $y $tracks]
         if {$kind ne ""} {
-            if {$kind eq "p" && $well ne "p"} {lappend wells [list $y $top]}
+            if {$kind eq "p" && $well ne "p"} {lappend wells [list [expr {$y - 0.1}] $top]}
             if {$kind eq "p"} {lset wells end 1 $top}
             set well $kind
             set welltop $top
         }
         set y [expr {$top + $wc_rowgap}]
     }
+    if {$well eq "p"} {set y [expr {max($y, [wc_wellclose wells] + $wc_rowgap)}]}
     set height [expr {$y + $wc_rowend}]
 
-    # Track spans
-    # A net whose lines all sit in one row is joined by its Metal3 line alone.
-    set spans {}
-    set local {}
-    foreach net [array names wc_lines] {
-        if {$net in {WBL WBLB}} continue
-        set ys {}
-        array unset reach
-        foreach line $wc_lines($net) {
-            lassign $line xt yt
-            lappend ys $yt
-            lappend reach($yt) $xt
-        }
-        set rows {}
-        foreach yt [array names reach] {
-            lappend rows [list [tcl::mathfunc::min {*}$reach($yt)] [tcl::mathfunc::max {*}$reach($yt)]]
-        }
-        if {[dict exists $rails $net]} {lappend ys [dict get $rails $net]}
+    # Tracks
+    dict for {net track} $tracks {
+        lassign $track x layer
+        set ys $wc_touch($net)
+        if {$net eq "D"} {lappend ys 0.145}
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
-        if {$net eq "D"} {set low 0.145}
-        if {$high - $low < 0.001 && $net ni {D SWG}} {
-            lappend local $net
-            continue
-        }
-        lappend spans [list $net $low $high $rows [expr {$high - $low}]]
+        set grow [expr {max(0.145, 0.38 - ($high - $low) / 2.0)}]
+        wc_paint $layer [expr {$x - 0.1}] [expr {$low - $grow}] [expr {$x + 0.1}] [expr {$high + $grow}]
+        if {[dict exists $rails $net]} {wc_via $layer $x [dict get $rails $net]}
+        dict set tracks $net [list $x $layer $low $high]
     }
-
-    # Track sites
-    # Metal2 tracks sit beside the devices, alternating with Metal4 so that
-    # no two parallel neighbours share a layer. Metal4 also runs over the
-    # devices, where a track adds no length to the Metal3 lines.
-    set sites {}
-    for {set k 0} {$k < $wc_nleft} {incr k} {
-        lappend sites [list [expr {$plx - 0.90 - $k * $wc_tpitch}] [expr {$k % 2 ? "metal4" : "metal2"}]]
-    }
-    for {set k 0} {$k < $wc_ntracks} {incr k} {
-        lappend sites [list [expr {$track0 + $k * $wc_tpitch}] [expr {$k % 2 ? "metal4" : "metal2"}]]
-    }
-    for {set x [expr {$plx - 0.2}]} {$x < $nx + 0.25} {set x [expr {$x + $wc_tpitch}]} {
-        lappend sites [list $x metal4]
-    }
-
-    # Track assignment, longest span first
-    # Each span takes the free site of least estimated cost: coupling to
-    # parallel tracks on its layer plus the Metal3 added to reach the site.
-    set taken {}
-    set track [dict create]
-    foreach span [lsort -real -decreasing -index 4 $spans] {
-        lassign $span net low high rows
-        set best ""
-        foreach site $sites {
-            lassign $site x layer
-            if {$net in {D SWG} && $layer ne "metal2"} continue
-            set cost 0.0
-            foreach other $taken {
-                lassign $other ox olayer olow ohigh
-                if {$olayer ne $layer} continue
-                set dx [expr {abs($x - $ox)}]
-                set run [expr {min($high, $ohigh) - max($low, $olow)}]
-                if {$dx < 0.41 && $run > -0.6} {set cost ""; break}
-                if {$run > 0 && $dx < 2.5} {set cost [expr {$cost + $run * 0.045 / ($dx - 0.2)}]}
-            }
-            if {$cost eq ""} continue
-            foreach row $rows {
-                lassign $row x1 x2
-                set cost [expr {$cost + 0.15 * (max(0.0, $x1 - $x) + max(0.0, $x - $x2))}]
-            }
-            if {$best eq "" || $cost < [lindex $best 1]} {set best [list $site $cost]}
-        }
-        if {$best eq ""} {error "wc_draw: no free track for $net"}
-        lassign [lindex $best 0] x layer
-        lappend taken [list $x $layer $low $high]
-        dict set track $net [list $x $low $high $layer]
-    }
-
-    # Tracks and lines
-    foreach net [concat [dict keys $track] $local] {
-        set x ""
-        if {[dict exists $track $net]} {
-            lassign [dict get $track $net] x low high layer
-            set grow [expr {max(0.145, 0.38 - ($high - $low) / 2.0)}]
-            wc_paint $layer [expr {$x - 0.1}] [expr {$low - $grow}] [expr {$x + 0.1}] [expr {$high + $grow}]
-            set via [expr {$layer eq "metal2" ? "via2" : "via3"}]
-        }
-        foreach line $wc_lines($net) {
-            lassign $line xt yt
-            lappend byline($yt) $xt
-        }
-        foreach yt [array names byline] {
-            set xs [concat $byline($yt) $x]
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
-            # A line that ends on the switch runs on past WBLB, so both
-            # bitlines see the same crossings.
-            if {$x2 > $wbl && $x2 < $wblb} {set x2 [expr {$wblb + 0.35}]}
-            set short [expr {0.75 - ($x2 - $x1)}]
-            if {$short > 0} {
-                set x1 [expr {$x1 - $short / 2.0}]
-                set x2 [expr {$x2 + $short / 2.0}]
-            }
-            wc_paint metal3 $x1 [expr {$yt - 0.1}] $x2 [expr {$yt + 0.1}]
-            if {$x ne ""} {
-                wc_paint $via [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
-            }
-        }
-        array unset byline
-        if {[dict exists $rails $net]} {
-            set yr [dict get $rails $net]
-            wc_paint $via [expr {$x - 0.1}] [expr {$yr - 0.1}] [expr {$x + 0.1}] [expr {$yr + 0.1}]
-        }
-    }
-    lassign [dict get $track D] x
+    lassign [dict get $tracks D] x
     wc_label D metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.3
-    lassign [dict get $track SWG] x low high
-    wc_label SWG metal2 [expr {$x - 0.1}] [expr {$high - 0.3}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+    lassign [dict get $tracks SWG] x layer low high
+    wc_label SWG $layer [expr {$x - 0.1}] [expr {$high - 0.3}] [expr {$x + 0.1}] [expr {$high + 0.145}]
 
     # Control rails
     foreach {net yr} $rails {
@@ -627,11 +794,16 @@ proc wc_draw {} {
     }
 
     # Wells and taps
-    wc_paint nwell [expr {max(0.0, $plx - 0.85)}] 0 $nwellx $height
-    wc_paint ntap [expr {$vddx - 0.15}] 0.3 [expr {$vddx + 0.15}] [expr {$height - 0.3}]
-    wc_paint ntapc [expr {$vddx - 0.08}] 0.37 [expr {$vddx + 0.08}] [expr {$height - 0.37}]
-    wc_paint ptap [expr {$vssx - 0.15}] 0.3 [expr {$vssx + 0.15}] [expr {$height - 0.3}]
-    wc_paint ptapc [expr {$vssx - 0.08}] 0.37 [expr {$vssx + 0.08}] [expr {$height - 0.37}]
+    set strips {}
+    foreach bay $bays {
+        lassign $bay plx vddx nwellx vssx
+        wc_paint nwell [expr {$plx - 0.85}] 0 $nwellx $height
+        wc_paint ntap [expr {$vddx - 0.15}] 0.3 [expr {$vddx + 0.15}] [expr {$height - 0.3}]
+        wc_paint ntapc [expr {$vddx - 0.08}] 0.37 [expr {$vddx + 0.08}] [expr {$height - 0.37}]
+        wc_paint ptap [expr {$vssx - 0.15}] 0.3 [expr {$vssx + 0.15}] [expr {$height - 0.3}]
+        wc_paint ptapc [expr {$vssx - 0.08}] 0.37 [expr {$vssx + 0.08}] [expr {$height - 0.37}]
+        lappend strips VDD $vddx VSS $vssx
+    }
     foreach block $wells {
         lassign $block low high
         wc_paint nwell [expr {$leftvdd - 0.45}] $low $width $high
@@ -640,26 +812,23 @@ proc wc_draw {} {
             wc_paint ntapc [expr {$x - 0.08}] [expr {$low + 0.37}] [expr {$x + 0.08}] [expr {$high - 0.37}]
         }
     }
-    foreach x [list $vddx $vssx $leftvdd $rightvdd] {
+    lappend strips VDD $leftvdd VDD $rightvdd
+    foreach {net x} $strips {
         wc_paint metal1 [expr {$x - 0.17}] 0.1 [expr {$x + 0.17}] [expr {$height - 0.1}]
     }
 
     # Supply rails
     foreach {net offset w} $wc_bottom {
         wc_paint metal3 0 [expr {$offset - $w / 2.0}] $width [expr {$offset + $w / 2.0}]
-        wc_railvia [expr {$net eq "VDD" ? $vddx : $vssx}] $offset
-        if {$net eq "VDD"} {
-            wc_railvia $leftvdd $offset
-            wc_railvia $rightvdd $offset
+        foreach {strip x} $strips {
+            if {$strip eq $net} {wc_railvia $x $offset}
         }
     }
     foreach {net offset w} $wc_top {
         set yr [expr {$height - $offset}]
         wc_label $net metal3 0 [expr {$yr - $w / 2.0}] $width [expr {$yr + $w / 2.0}]
-        wc_railvia [expr {$net eq "VDD" ? $vddx : $vssx}] $yr
-        if {$net eq "VDD"} {
-            wc_railvia $leftvdd $yr
-            wc_railvia $rightvdd $yr
+        foreach {strip x} $strips {
+            if {$strip eq $net} {wc_railvia $x $yr}
         }
     }
 

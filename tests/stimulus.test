@@ -67,10 +67,10 @@ test check-1.3 {an unknown cycle key is refused} -body {
 # ----------------------------------------------------------------------------
 # Waveforms
 # ----------------------------------------------------------------------------
-test wave-1.1 {write inputs change 0.5 ns after the rising edge} -body {
+test wave-1.1 {write inputs change 0.8 ns after the rising edge} -body {
     lassign [hoycs::stimulus::build {{we 0} {we 1}} {WE}] cycles text
-    regexp -inline {\+ 1.5n 0\n\+ 1.55n \{vdd\}} $text
-} -result [list "+ 1.5n 0\n+ 1.55n {vdd}"]
+    regexp -inline {\+ 1.8n 0\n\+ 1.85n \{vdd\}} $text
+} -result [list "+ 1.8n 0\n+ 1.85n {vdd}"]
 
 test wave-1.2 {the read address changes 0.5 ns after the falling edge} -body {
     lassign [hoycs::stimulus::build {{ra 0} {ra 1}} {RA0}] cycles text
@@ -79,7 +79,7 @@ test wave-1.2 {the read address changes 0.5 ns after the falling edge} -body {
 
 test wave-1.3 {a data bit follows its own bit of the word} -body {
     lassign [hoycs::stimulus::build {{d 0} {d 4}} {D1 D2}] cycles text
-    list [regexp {VD1[^\n]*\n\+ 0 0\n\+ \)} $text] [regexp {VD2[^\n]*\n\+ 0 0\n\+ 1.5n 0} $text]
+    list [regexp {VD1[^\n]*\n\+ 0 0\n\+ \)} $text] [regexp {VD2[^\n]*\n\+ 0 0\n\+ 1.8n 0} $text]
 } -result {1 1}
 
 test wave-1.4 {an unknown pin is refused} -body {

@@ -64,8 +64,9 @@ and the leg bias takes up to 3.1 ms (ss) to settle after the supply ramp.
 The core (the window generator with its delay stages, and the write column) is drawn and
 passes DRC and LVS, and `signoff/hoycs_core.toml` judges its own row, the gap from switch off
 to DWEN on the extracted core alone at code 4, which the same run passed at every corner.
-The macro's rows above still run on the schematic, because the drawn column's wiring
-doubles the flip write energy and shortens the sharing at tt (design notes, section 2.27).
+The macro's rows above still run on the schematic. On the drawn macro the pattern
+testbench at ss read nine of twenty words wrong and the flip write saved 0.3% at tt
+(design notes, section 2.28).
 
 ## Set-up and use
 
