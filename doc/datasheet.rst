@@ -165,7 +165,7 @@ the heading of the table, on the schematic except the core's gap, which is from 
 extracted core. Each trimmed figure is at the code that the
 testbench's search picked at that corner.
 
-.. list-table:: Sign-off run of commit a184bab
+.. list-table:: Sign-off run of commit 85eb429
    :header-rows: 1
    :widths: 34 30 16 20
 
@@ -202,7 +202,7 @@ testbench's search picked at that corner.
      - at least 30 ps
      - met
    * - Gap on the extracted core alone, mean - 3 sigma
-     - at least 37.1 ps (ff)
+     - at least 50.1 ps (ff)
      - at least 30 ps
      - met
    * - Average power, tt
@@ -218,7 +218,7 @@ testbench's search picked at that corner.
      - within ±10 mV
      - open
    * - Window tracking over 0 to 85 C
-     - 17.8 to 81.8%
+     - 17.1 to 82.2%
      - at most 15%
      - open
 

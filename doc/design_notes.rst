@@ -749,7 +749,14 @@ clone, 50 minutes of wall time) the run folders' time stamps give pattern
 61.6, energy 26.5, window 193.2 over 150 runs, offset 34.6 over 60, tracking
 23.7, power-up 16.9, power 6.9, trim write 2.6, crossing 1.0 and the core
 testbench 9.4 run-minutes over 150 runs, about 376 in all, with eight runs
-sharing the eight cores.
+sharing the eight cores. The whole sign-off run of commit 85eb429 (`.ci/run`
+in a clean clone, 55 minutes of wall time) gives, by the same time stamps,
+pattern 68.8, energy 30.0, window 193.6 over 150 runs, offset 42.2 over 60,
+tracking 32.7, power-up 23.0, power 7.9, trim write 3.1 and crossing 1.2
+run-minutes, about 400 in all, and the core configuration took 92 s of wall
+time for its 150 runs. Eight runs shared the eight cores, so these wall times
+may be above each run's own CPU time (one window sample at tt without
+mismatch, run alone, took 59 s of CPU time).
 
 5. Energy ledger
 ================

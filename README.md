@@ -34,32 +34,31 @@ Architecture", "CS Period Generator" and "Charge-Sharing Switch".
 
 ## Results
 
-The table below gives the figures of the macro from the whole sign-off run of commit a184bab
-(`.ci/run` in a clean clone, five corners, 30 mismatch samples for the sampled rows, 50
+The table below gives the figures of the macro from the whole sign-off run of commit 85eb429
+(`.ci/run` in a clean clone, five corners, 30 mismatch samples for the sampled rows, 55
 minutes of wall time). The macro's rows come from the schematic and the core gap from the
-extracted core. Each trimmed figure is at
-the code that the testbench's own search picked at that corner. What is not met is listed
-in `signoff/pending` with its reason.
+extracted core. Each trimmed figure is at the code that the testbench's own search picked at
+that corner. What is not met is listed in `signoff/pending` with its reason.
 
 | Figure | Value | Limit |
 |---|---|---|
 | Bit errors, 200 MHz pattern | 0 of 320 at every corner | 0 |
 | Non-flip write energy saving | 70.6 to 71.4% | at least 60% |
-| Flip write energy saving | 5.5% at tt, 4.0 to 5.4% at ff, sf and fs, -6.2% at ss | at least 25% |
-| Write energy per column at tt, flip and non-flip | 101.0 and 30.5 fJ (first cut 114.8 and 42.1) | none |
+| Flip write energy saving | 5.5% at tt, -6.2% at ss | at least 25% |
 | Residual at window end, mean + 3 sigma, 30 samples | at most 70.2 mV (ss) | at most 100 mV |
 | Gap, switch off to DWEN, mean - 3 sigma, 30 samples | at least 52.7 ps (ff) | at least 30 ps |
-| Gap on the extracted core alone, mean - 3 sigma, 30 samples | at least 37.1 ps (ff) | at least 30 ps |
+| Gap on the extracted core alone, mean - 3 sigma, 30 samples | at least 50.1 ps (ff) | at least 30 ps |
+| Replica bitline move from switch off to decision, trimmed code, 30 samples | 96 to 180 mV in common, 5 to 16 mV in difference | none |
 | Trim write rows (PASS cleared, CSEN-independent) | met at every corner | own rows |
 | Average power, 200 MHz, tt | 0.439 mW | at most 0.6 mW |
 | Hold leakage per bit, ff 1.32 V 85 C | 1.95 nA | 1 nA (stretch) |
-| Trim comparator offset, mean ± 3 sigma, 30 samples | +31.9 and -24.5 mV at tt, +36.7 and -13.7 mV at ss | within ±10 mV |
-| Window over switch time constant, worst change from 27 C | 17.8% (ff) to 81.8% (ss) | at most 15% |
+| Trim comparator offset, mean ± 3 sigma, 30 samples | up to 36.7 mV (ss) | within ±10 mV |
+| Window over switch time constant, worst change from 27 C | 17.1% to 82.2% (ss) | at most 15% |
 | Residual at 0 C and 85 C with the code found at tt 27 C | 7.4 mV | at most 100 mV |
 
-The search picked code 1 in every sample at tt, ff, sf and fs, where code 0 passes as well,
-and codes 2 to 5 at ss. The first write after the power-up wait was kept at every corner,
-and the leg bias takes up to 3.1 ms (ss) to settle after the supply ramp.
+The first write after the power-up wait was kept at every corner. The run folders' time
+stamps add up to about 400 run-minutes with eight runs sharing the cores, above the 240
+aimed at (design notes, section 4).
 
 The core (the window generator with its delay stages, and the write column) is drawn and
 passes DRC and LVS, and `signoff/hoycs_core.toml` judges its own row, the gap from switch off
