@@ -379,9 +379,10 @@ replica's wire loads cut to keep that total, the search then picked code 1
 in all 30 samples, so code 0 passed, and left 94.9 mV on column 0 at mean +
 3 sigma. With the wire loads left as they were it picked code 2 and left
 55.4 mV without mismatch, against code 4 and 15.3 mV with the present
-comparator. The replica passes early because its bitlines, at the rails,
-are switched onto input capacitors that hold VREF and the midpoint, which
-takes about a tenth of their difference before the window opens. The input
+comparator. A likely cause, estimated from the capacitances and not yet
+simulated, is that the replica's bitlines, still at the rails, are switched
+onto input capacitors that hold VREF and the midpoint, which would take
+about a tenth of their difference before the window opens. If so, the input
 switches must close on the bitlines before they are driven, or the stored
 levels must sit at the rails. The rebuilt comparator is therefore not built
 in, and the row stays in signoff/pending.
