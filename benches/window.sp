@@ -35,7 +35,7 @@ end
 alterparam code=$&use
 reset
 tran 20p 25.6n
-wrdata window_trimmed.txt v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen) v(xrep.rswg) v(xrep.rwbl) v(xrep.rwblb) v(xrep.xsa.setpass) v(xrep.xsa.setfail)
+wrdata window_trimmed.txt $search_save
 * Code 4 is run once only, by the search or as the trimmed code.
 if trim_code eq 4
   shell cp window_trimmed.txt window_untrimmed.txt
@@ -46,7 +46,7 @@ else
     alterparam code=4
     reset
     tran 20p 25.6n
-    wrdata window_untrimmed.txt v(clk) v(swg0) v(wbl0) v(wblb0) v(dwen) v(xrep.rswg) v(xrep.rwbl) v(xrep.rwblb) v(xrep.xsa.setpass) v(xrep.xsa.setfail)
+    wrdata window_untrimmed.txt $search_save
   end
 end
 .endc

@@ -26,7 +26,7 @@ foreach {suffix file} {"" window_trimmed.txt _untrimmed window_untrimmed.txt} {
 
     # Replica bitlines from its switch off to the comparator's decision, as
     # one line's largest move and as the change of their difference
-    set off [cross $time [column $waves v(xrep.rswg)] [expr {$vdd / 2}] fall 1 $start]
+    set off [::hoycs::measure::window_end $waves v(xrep.rswg) $vdd $start]
     set detectors [list [column $waves v(xrep.xsa.setpass)] [column $waves v(xrep.xsa.setfail)]]
     set decided [decision_time $time $detectors [expr {$vdd / 2}] $off [lindex $time end]]
     if {$decided eq ""} {
