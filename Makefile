@@ -30,8 +30,8 @@ layout:
 
 # Datasheet plots of the drawn cells, committed in doc/figures
 plots: layout
-	$(PYTHON_EXE) layout/plot_core.py build/layout/hoycs_pgen.gds doc/figures/hoycs_pgen_layout.png 1000 240
-	$(PYTHON_EXE) layout/plot_core.py build/layout/hoycs_wrcol.gds doc/figures/hoycs_wrcol_layout.png 440 750
+	$(PYTHON_EXE) layout/plot_core.py build/layout/hoycs_pgen.gds doc/figures/hoycs_pgen_layout.png 1000 280
+	$(PYTHON_EXE) layout/plot_core.py build/layout/hoycs_wrcol.gds doc/figures/hoycs_wrcol_layout.png 160 1250
 
 # ------------------------------------------------------------------------------
 # Own tests: measurements and stimulus generator

@@ -1,10 +1,13 @@
 * ------------------------------------------------------------------------------
 * column_loads_estimated.inc
-* The other 15 write columns as capacitors on pgen
+* The other 15 write columns as capacitors on the shared nets
 * ------------------------------------------------------------------------------
-* 15 times one column's input capacitance, taken at tt from the charge of a
-* step on each input with the column idle in sharing mode (WEN 2.13, IWEN 1.34
-* and DWEN 1.62 fF), plus the estimated control wire of 15 fF a net.
-CLIWEN  IWEN  0 35f
-CLDWEN  DWEN  0 39f
-CLWEN   WEN   0 47f
+* 15 columns' pins and 1 fF of wire for each of the 16 columns and the replica.
+* The pins are the charge of a 0 to VDD step into one idle column at tt:
+* SHR 1.13, DWEN 2.37, DOPEN 0.51 and WPREB 0.9 fF. IWEN reaches only the
+* comparator.
+CLSHR   SHR   0 34f
+CLDWEN  DWEN  0 53f
+CLDOPEN DOPEN 0 24f
+CLWPREB WPREB 0 30f
+CLIWEN  IWEN  0 3f

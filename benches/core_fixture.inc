@@ -13,9 +13,17 @@
 * The supplies ramp up over the first 0.5 ns. The operating point is then the
 * trivial one at 0 V, which ngspice always finds, and every latch settles
 * during the ramp before the first clock edge.
+* Each share of the write energy has its own supply: column 0's bitline
+* devices (VDDB) and logic (VDDC), the generator's SHR and DWEN drivers (VDDS,
+* VDDD) and its own nodes (VDDP), the control block's DOPEN and WPREB drivers
+* (VDDL, VDDW) and the replica (VDDR).
 VVDD   VDD   0     pwl(0 0 0.5n {vdd})
-VVDDP  VDDP  0     pwl(0 0 0.5n {vdd})
+VVDDB  VDDB  0     pwl(0 0 0.5n {vdd})
 VVDDC  VDDC  0     pwl(0 0 0.5n {vdd})
+VVDDS  VDDS  0     pwl(0 0 0.5n {vdd})
+VVDDD  VDDD  0     pwl(0 0 0.5n {vdd})
+VVDDP  VDDP  0     pwl(0 0 0.5n {vdd})
+VVDDL  VDDL  0     pwl(0 0 0.5n {vdd})
 VVDDW  VDDW  0     pwl(0 0 0.5n {vdd})
 VVDDR  VDDR  0     pwl(0 0 0.5n {vdd})
 .include trim_pins.inc
@@ -23,17 +31,18 @@ VVDDR  VDDR  0     pwl(0 0 0.5n {vdd})
 * ------------------------------------------------------------------------------
 * Control, window generator and column 0
 * ------------------------------------------------------------------------------
-XCTRL  CLK WE TRIM_EN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 HOLD HOLDB DWEN WDONE
-+ CK WACT WEN RWEN RACT WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD VDDW 0 hoycs_ctrl
-XCORE  WACT CK TRIM0 TRIM1 TRIM2 IWEN DWEN HOLD HOLDB WDONE
-+ D0 WEN CSEN WBL0 WBLB0 SWG0 VDDP VDDC 0 hoycs_core
+XCTRL  CLK WE TRIM_EN CSEN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 DWEN WDONEB
++ WACT DOPEN ROPEN WPREB RACT WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT
++ VDD VDDL VDDW 0 hoycs_ctrl
+XCORE  WACT TRIM0 TRIM1 TRIM2 SHR IWEN DWEN WDONEB
++ D0 DOPEN CSEN WPREB WBL0 WBLB0 SWG0 VDDS VDDD VDDP VDDB VDDC 0 hoycs_core
 * The cells of column 0 load its bitlines but are not written here, so their
 * wordlines are held off and the write decoder is its input load alone.
 XCOL0  WBL0 WBLB0 RBL0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + VDD 0 hoycs_column
-XREP   RD RWEN RACT TRIM_EN IWEN DWEN VREF PASS VDDR 0 hoycs_replica
+XREP   RD ROPEN RACT TRIM_EN SHR IWEN DWEN VREF PASS VDDR 0 hoycs_replica
 
 * ------------------------------------------------------------------------------
 * Decoder and read-side loads of the control block

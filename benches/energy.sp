@@ -8,7 +8,7 @@ HOYCS energy testbench: write energy of column 0 in both modes
 .include core_fixture.inc
 .include column_loads_estimated.inc
 .include stimulus/energy.inc
-.save v(clk) v(pass) v(vdd) i(vvddc) i(vvddp) i(vvddw) i(vvddr)
+.save v(clk) v(pass) v(vdd) i(vvddb) i(vvddc) i(vvdds) i(vvddd) i(vvddp) i(vvddl) i(vvddw) i(vvddr)
 
 .include search.inc
 
@@ -24,8 +24,8 @@ if trim_code gt 7
 end
 alterparam code=$&use
 reset
-tran 5p 62n
-wrdata energy_trimmed.txt v(clk) i(vvddc) i(vvddp) i(vvddw) i(vvddr)
+tran 5p 127n
+wrdata energy_trimmed.txt v(clk) i(vvddb) i(vvddc) i(vvdds) i(vvddd) i(vvddp) i(vvddl) i(vvddw) i(vvddr)
 
 * untrimmed code, run once where it is the trimmed one too
 if trim_code eq 4
@@ -33,8 +33,8 @@ if trim_code eq 4
 else
   alterparam code=4
   reset
-  tran 5p 62n
-  wrdata energy_untrimmed.txt v(clk) i(vvddc) i(vvddp) i(vvddw) i(vvddr)
+  tran 5p 127n
+  wrdata energy_untrimmed.txt v(clk) i(vvddb) i(vvddc) i(vvdds) i(vvddd) i(vvddp) i(vvddl) i(vvddw) i(vvddr)
 end
 .endc
 .end

@@ -7,7 +7,7 @@ HOYCS offset testbench: trim comparator offset and kickback
 * Each input carries 37 fF, a real bitline's load, as the replica's bitlines
 * do: the capacitor is that less the comparator's input (4.67 fF) and the
 * sampling gate's (3.29 fF), both from the charge of a 0 to VDD ramp at tt.
-.param threshold = 0.04
+.param threshold = 0.06
 .param shift     = 0
 .param step      = 4m
 .param cbitline  = 29.0f

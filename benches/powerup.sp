@@ -27,15 +27,19 @@ HOYCS power-up testbench: bias settling and first kept write
 * the pessimistic case, since a slower ramp leaves the bias more time to
 * follow the supply before the ramp ends.
 VVDD   VDD   0     pwl(0 0 {ramp} {vdd})
-VVDDP  VDDP  0     pwl(0 0 {ramp} {vdd})
+VVDDB  VDDB  0     pwl(0 0 {ramp} {vdd})
 VVDDC  VDDC  0     pwl(0 0 {ramp} {vdd})
+VVDDS  VDDS  0     pwl(0 0 {ramp} {vdd})
+VVDDD  VDDD  0     pwl(0 0 {ramp} {vdd})
+VVDDP  VDDP  0     pwl(0 0 {ramp} {vdd})
+VVDDL  VDDL  0     pwl(0 0 {ramp} {vdd})
 VVDDW  VDDW  0     pwl(0 0 {ramp} {vdd})
 VVDDR  VDDR  0     pwl(0 0 {ramp} {vdd})
 
 VTRIM0 TRIM0_src 0 pwl(0 0 {ramp} {vdd*(code - 2*floor(code/2))})
 VTRIM1 TRIM1_src 0 pwl(0 0 {ramp} {vdd*(floor(code/2) - 2*floor(code/4))})
 VTRIM2 TRIM2_src 0 pwl(0 0 {ramp} {vdd*floor(code/4)})
-VVREF  VREF_src  0 pwl(0 0 {ramp} {vdd/2 + 0.04})
+VVREF  VREF_src  0 pwl(0 0 {ramp} {vdd/2 + 0.06})
 RTRIM0 TRIM0_src TRIM0 500
 RTRIM1 TRIM1_src TRIM1 500
 RTRIM2 TRIM2_src TRIM2 500
@@ -45,15 +49,16 @@ CTRIM1 TRIM1 0 20f
 CTRIM2 TRIM2 0 20f
 CVREF  VREF  0 20f
 
-XCTRL  CLK WE TRIM_EN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 HOLD HOLDB DWEN WDONE
-+ CK WACT WEN RWEN RACT WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD VDDW 0 hoycs_ctrl
-XCORE  WACT CK TRIM0 TRIM1 TRIM2 IWEN DWEN HOLD HOLDB WDONE
-+ D0 WEN CSEN WBL0 WBLB0 SWG0 VDDP VDDC 0 hoycs_core
+XCTRL  CLK WE TRIM_EN CSEN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 DWEN WDONEB
++ WACT DOPEN ROPEN WPREB RACT WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT
++ VDD VDDL VDDW 0 hoycs_ctrl
+XCORE  WACT TRIM0 TRIM1 TRIM2 SHR IWEN DWEN WDONEB
++ D0 DOPEN CSEN WPREB WBL0 WBLB0 SWG0 VDDS VDDD VDDP VDDB VDDC 0 hoycs_core
 XCOL0  WBL0 WBLB0 RBL0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + VDD 0 hoycs_column
-XREP   RD RWEN RACT TRIM_EN IWEN DWEN VREF PASS VDDR 0 hoycs_replica
+XREP   RD ROPEN RACT TRIM_EN SHR IWEN DWEN VREF PASS VDDR 0 hoycs_replica
 
 CLWWLEN WWLEN 0 35f
 CLWAL0  WAL0  0 5f

@@ -24,8 +24,8 @@ RTON   ton_src  ton   500
 RTONB  tonb_src tonb  500
 CTON   ton      0     20f
 CTONB  tonb     0     20f
-XMNT   tbl      ton   tblb  0     sg13_lv_nmos w=2.00u l=0.13u ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
-XMPT   tbl      tonb  tblb  tvdd  sg13_lv_pmos w=2.00u l=0.13u ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
+XMNT   tbl      ton   tblb  0     sg13_lv_nmos w=1.20u l=0.13u ad=0.408p  as=0.408p  pd=3.08u ps=3.08u
+XMPT   tbl      tonb  tblb  tvdd  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p  as=0.408p  pd=3.08u ps=3.08u
 CTBL   tbl      0     37f
 CTBLB  tblb     0     37f
 .ic v(tbl)={vdd} v(tblb)=0

@@ -8,7 +8,7 @@
 VTRIM0 TRIM0_src 0 pwl(0 0 0.5n {vdd*(code - 2*floor(code/2))})
 VTRIM1 TRIM1_src 0 pwl(0 0 0.5n {vdd*(floor(code/2) - 2*floor(code/4))})
 VTRIM2 TRIM2_src 0 pwl(0 0 0.5n {vdd*floor(code/4)})
-VVREF  VREF_src  0 pwl(0 0 0.5n {vdd/2 + 0.04})
+VVREF  VREF_src  0 pwl(0 0 0.5n {vdd/2 + 0.06})
 RTRIM0 TRIM0_src TRIM0 500
 RTRIM1 TRIM1_src TRIM1 500
 RTRIM2 TRIM2_src TRIM2 500

@@ -640,6 +640,93 @@ RWEN driver and the rebuilt comparator were not built in, because on the
 schematic they made the replica pass at codes too short for column 0 at ss
 (section 2.23).
 
+2.29 Input hold stuck after the first write
+-------------------------------------------
+
+The lean column's control block makes its own input hold, HOLD = ck or WACT
+or DWEN, which the window generator made before. Its NOR output was first
+named holdb beside the latch phase HOLDB, and ngspice reads names without
+case, so the two were one node. HOLD stayed high after the first write and no
+later write took its inputs (window testbench at ss, signoff sim). The NOR
+output is now holdlow.
+
+2.30 XOR joining the held bitlines
+----------------------------------
+
+The data latch is written by NMOS pull-downs, so its falling side leads its
+rising side and both outputs are low for a moment while it flips. A
+transmission-gate XOR selected by them then has both PMOS on and joins WBL to
+WBLB through x. The keeper testbench at ff saw the held bitlines move by
+165 mV when D changed between writes. An XOR of NMOS alone broke no path, but
+x then rose only to VDD less a threshold (0.55 to 0.65 V at ss), and the
+capture node fell 440 ps after SHR instead of 160 ps (scratch window run at
+ss). The XOR keeps its NMOS at minimum size and takes PMOS of 0.15/0.26 um,
+which carry little current while both are on and still pull x to VDD long
+before SHR.
+
+2.31 Shared header and footer moved the held bitlines
+-----------------------------------------------------
+
+With one header and one footer shared by both bitline inverters, as the plan
+gave the driver, the inverters' inputs follow the open data latch between
+writes. A new D then joined each held bitline to the floating header or
+footer node (about 4 fF each with their junctions), and at ff WBL fell by
+148 mV and WBLB rose by 111 mV (scratch keeper run). Each bitline now has a
+tristate with its enables next to the bitline, so a new D moves only the
+nodes inside the stacks, and the same run saw 44 mV on WBL, most of it the
+charge that x takes from the bitline. The enables cost about 1 fJ a write
+more on DWEN and its inverter than the shared pair.
+
+2.32 Keeper crowbar in the flip write
+-------------------------------------
+
+The keeper, a cross-coupled pair 0.15/1.00 um, drew 4.2 fJ a flip at tt
+(scratch energy run with a supply per part), against 1.8 fJ in the plan's ss
+budget, because both its halves conduct near mid-rail while the switch
+shares and while the driver takes the bitlines apart. The capture node now
+foots its NMOS half and the switch gate heads its PMOS half, so the keeper is
+off while a flip column shares, and DWEN cuts both halves while the drivers
+drive. The same run then gave 2.1 fJ. What is left is drawn in the gap
+between switch off and DWEN, when the keeper is on with the bitlines near
+mid-rail.
+
+2.33 Write outlasting its cycle at ss
+-------------------------------------
+
+With a 1 um switch and VREF at VDD/2 + 40 mV the search picked code 7 at ss,
+a 3.9 ns window, and code 6 left DWEN falling 5.6 ns after CLK (scratch
+window run at ss). The replica's bitlines reached 60 mV 1.55 ns after its
+switch opened and 40 mV after 2.1 ns. The switch is now 1.2 um and VREF's
+default VDD/2 + 60 mV, so the search picks code 5 at ss and tt (1.94 ns
+window at ss) and column 0 is left at 38.5 mV at ss and 14.3 mV at tt
+(window testbench, signoff sim without mismatch). The end of the write ran
+through the control block (WDONE, WACT, IWEN, then DWEN, 0.8 ns at ss), so
+WDONEB, the self-timed end, now ends DWEN at once through the DWEN gate and
+resets the control block's latch directly, without an inverter on either
+side.
+
+2.34 Data latch closed before it flipped
+----------------------------------------
+
+The pattern testbench at ss read one word wrong (8001 read as 5555, eight bit
+errors): in a write straight after another, DOPEN rose only as the next CLK
+rose, with a rise time of 400 ps from its NAND's 0.6 um PMOS into 25 fF, and
+fell again 0.55 ns later, before the latch had flipped (scratch pattern run at
+ss). WDONEB now ends WACT two gates earlier, the hold NOR has WACT next to its
+output, and the DOPEN gate is 1.2 um.
+
+2.35 Data change missing from the energy ledger
+-----------------------------------------------
+
+A write's D reaches the open data latch during the cycle before the write,
+so a ledger of one cycle from CLK rising leaves out the latch's flip, the
+driver's input gates and the XOR, and at ss it also took the end of the
+write and the conventional precharge into the next cycle. Each measured
+write of the energy testbench now has a cycle before it and one after it to
+itself, the ledger of a write is the charge of those three cycles less two
+idle cycles, and the data change costs 8.1 fJ at tt and 9.3 fJ at ss in both
+modes.
+
 3. Block findings not yet mended
 ================================
 
@@ -902,6 +989,178 @@ after these attempts, with this analysis. The only way left within this
 architecture is a much smaller shared share and a release that needs no
 extra gate toggling beyond the switch, which the ss write budget does not
 allow at this bitline capacitance.
+
+5.2 Lean column ledger
+----------------------
+
+The lean column of the plan (data latch, XOR, footed capture on SHR, switch,
+keeper, driver on DWEN, conventional precharge) replaced the first column.
+The energy testbench measures each write over its own three cycles (section
+2.35) and prints the column's two supplies (bitline devices, logic) and a
+sixteenth of each shared one. To set the shares against the plan's budget at
+ss, a scratch copy of the testbench at the code that the search picked (5)
+gave each part of the column and of the generator a supply of its own. The
+table below gives that run's shares at ss (1.08 V, 0 C) in fJ a column and
+write, beside the plan's budget at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 14 14
+
+   * - Share at ss, fJ
+     - Reference
+     - Flip
+     - Non-flip
+     - Budget, reference
+     - Budget, flip
+   * - Bitline: precharge and driver pull-ups
+     - 45.1
+     - 26.6
+     - 0.4
+     - 49
+     - 27
+   * - Keeper
+     - -0.3
+     - 2.8
+     - 0.1
+     - 0
+     - 1.8
+   * - Flip capture, switch gates and their inverter
+     - 0
+     - 8.1
+     - 0
+     - 0
+     - 5
+   * - Driver enable inverter (DWEN's pins are in DWEN's share)
+     - 2.3
+     - 2.8
+     - 3.0
+     - 3
+     - 3
+   * - Data latch, D inverter and driver inputs, on a change of D
+     - 9.5
+     - 9.2
+     - 0
+     - 2.5 (with the clock net)
+     - 2.5
+   * - Sixteenth of DOPEN, the latches' clock net
+     - 2.4
+     - 2.4
+     - 2.4
+     - (above)
+     - (above)
+   * - Sixteenth of SHR
+     - 3.1
+     - 3.1
+     - 3.1
+     - 3
+     - 3
+   * - Sixteenth of DWEN
+     - 5.3
+     - 5.3
+     - 5.3
+     - 3.5
+     - 3.5
+   * - Sixteenth of WPREB, the precharge net
+     - 2.6
+     - 0
+     - 0
+     - 4.4
+     - 0
+   * - Sixteenth of the generator's own nodes
+     - 7.9
+     - 7.9
+     - 7.9
+     - 2.5
+     - 2.5
+   * - Sixteenth of the replica
+     - 1.0
+     - 1.1
+     - 1.0
+     - 1.2
+     - 1.2
+   * - Total
+     - 78.8
+     - 69.0
+     - 23.0
+     - 71.1
+     - 52.0
+   * - Saving
+     -
+     - 12.5%
+     - 66.5%
+     -
+     - 26.9%
+
+The same split at tt gave 99.7 fJ for the reference and 86.6 fJ for the flip
+(13.1%). Against the budget, the flip write loses 4.1 fJ in the sharing logic
+and the keeper, the generator and DWEN take 7.2 fJ more in both modes, and a
+change of D, which the budget counted at 2.5 fJ with its clock net, takes
+9.2 to 9.5 fJ in both flips: the driver's four input gates, the XOR's gates
+and the latch's own ratioed flip, whose long pull-up fights the pull-down
+stack until the other side has risen. The bitline saving itself, 18.5 fJ
+from 45.1 fJ of reference charge, is near the budget's 22 fJ.
+
+5.3 Lean column attempts
+------------------------
+
+Each line below is the energy testbench at tt without mismatch (signoff sim)
+on the working tree of that step, with the code that its search picked. The
+ledger changed between the steps, as the line says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 8 12 12 12 12
+
+   * - Attempt
+     - Code
+     - Flip, fJ
+     - Reference flip, fJ
+     - Flip saving
+     - Non-flip saving
+   * - 1, the plan's column: shared header and footer, transmission-gate
+       XOR, keeper always on, 1 um switch, VREF at VDD/2 + 40 mV; one-cycle
+       ledger without the data change
+     - 6
+     - 71.5
+     - 85.2
+     - 16.0%
+     - 72.4%
+   * - 2, keeper cut off by the capture node, the switch gate and DWEN,
+       long XOR PMOS, 1.2 um switch and VREF at VDD/2 + 60 mV; the data
+       change measured apart and added to both flips
+     - 5
+     - 78.8
+     - 89.2
+     - 11.7%
+     - 67.3%
+   * - 3, a tristate on each bitline, WDONEB ending DWEN, DOPEN gate
+       1.2 um; three-cycle ledger (section 2.35)
+     - 5
+     - 86.5
+     - 99.4
+     - 13.1%
+     - 66.7%
+
+At ss the third attempt gave 12.2% on a flip and 66.4% on a non-flip, and the
+first two could not be measured there: at code 7 the first one's write ran
+into the next cycle, and the second one's ledger of one cycle took the end of
+the conventional write into the next cycle. Attempt 1 looks best only because
+its ledger left out the data change. Its shared header and footer moved the
+held bitlines by 150 mV on each change of D (section 2.31), and without the
+data change the third attempt's ledger gives a flip saving of about 14% at
+tt.
+
+A flip write differs from the conventional one only in the column: at ss the
+reference's 45 fJ of bitline charge against the flip's 27 fJ, less 8 fJ of
+sharing logic and 3 fJ of keeper, plus the 2.6 fJ that WPREB toggles only
+conventionally, a difference of about 9.8 fJ. 25% of the reference's 78.8 fJ is
+19.7 fJ, so the sharing logic would have to cost about nothing even if the
+bitline saved the whole half of C VDD squared (22 fJ at ss). The shared
+shares (SHR, DWEN, DOPEN, the generator and the replica, 19.8 fJ at ss)
+move the saving by only 0.2 points a femtojoule. The flip_saving row and the
+35% stretch row therefore stay in signoff/pending with these figures, after
+the three attempts above.
 
 6. Corner crossings
 ===================

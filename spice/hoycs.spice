@@ -12,29 +12,30 @@
 * ------------------------------------------------------------------------------
 * Control and window generator
 * ------------------------------------------------------------------------------
-XCTRL  CLK WE TRIM_EN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 HOLD HOLDB DWEN WDONE
-+ CK WACT WEN RWEN RACT WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD VDD VSS hoycs_ctrl
-XCORE  WACT CK TRIM0 TRIM1 TRIM2 IWEN DWEN HOLD HOLDB WDONE
-+ D0 WEN CSEN WBL0 WBLB0 SWG0 VDD VDD VSS hoycs_core
+XCTRL  CLK WE TRIM_EN CSEN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 DWEN WDONEB
++ WACT DOPEN ROPEN WPREB RACT WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT
++ VDD VDD VDD VSS hoycs_ctrl
+XCORE  WACT TRIM0 TRIM1 TRIM2 SHR IWEN DWEN WDONEB
++ D0 DOPEN CSEN WPREB WBL0 WBLB0 SWG0 VDD VDD VDD VDD VDD VSS hoycs_core
 
 * ------------------------------------------------------------------------------
 * Write columns 1 to 15
 * ------------------------------------------------------------------------------
-XWC1   D1   WEN CSEN IWEN DWEN WBL1   WBLB1   SWG1   VDD VSS hoycs_wrcol
-XWC2   D2   WEN CSEN IWEN DWEN WBL2   WBLB2   SWG2   VDD VSS hoycs_wrcol
-XWC3   D3   WEN CSEN IWEN DWEN WBL3   WBLB3   SWG3   VDD VSS hoycs_wrcol
-XWC4   D4   WEN CSEN IWEN DWEN WBL4   WBLB4   SWG4   VDD VSS hoycs_wrcol
-XWC5   D5   WEN CSEN IWEN DWEN WBL5   WBLB5   SWG5   VDD VSS hoycs_wrcol
-XWC6   D6   WEN CSEN IWEN DWEN WBL6   WBLB6   SWG6   VDD VSS hoycs_wrcol
-XWC7   D7   WEN CSEN IWEN DWEN WBL7   WBLB7   SWG7   VDD VSS hoycs_wrcol
-XWC8   D8   WEN CSEN IWEN DWEN WBL8   WBLB8   SWG8   VDD VSS hoycs_wrcol
-XWC9   D9   WEN CSEN IWEN DWEN WBL9   WBLB9   SWG9   VDD VSS hoycs_wrcol
-XWC10  D10  WEN CSEN IWEN DWEN WBL10  WBLB10  SWG10  VDD VSS hoycs_wrcol
-XWC11  D11  WEN CSEN IWEN DWEN WBL11  WBLB11  SWG11  VDD VSS hoycs_wrcol
-XWC12  D12  WEN CSEN IWEN DWEN WBL12  WBLB12  SWG12  VDD VSS hoycs_wrcol
-XWC13  D13  WEN CSEN IWEN DWEN WBL13  WBLB13  SWG13  VDD VSS hoycs_wrcol
-XWC14  D14  WEN CSEN IWEN DWEN WBL14  WBLB14  SWG14  VDD VSS hoycs_wrcol
-XWC15  D15  WEN CSEN IWEN DWEN WBL15  WBLB15  SWG15  VDD VSS hoycs_wrcol
+XWC1   D1   DOPEN CSEN WPREB SHR DWEN WBL1   WBLB1   SWG1   VDD VDD VSS hoycs_wrcol
+XWC2   D2   DOPEN CSEN WPREB SHR DWEN WBL2   WBLB2   SWG2   VDD VDD VSS hoycs_wrcol
+XWC3   D3   DOPEN CSEN WPREB SHR DWEN WBL3   WBLB3   SWG3   VDD VDD VSS hoycs_wrcol
+XWC4   D4   DOPEN CSEN WPREB SHR DWEN WBL4   WBLB4   SWG4   VDD VDD VSS hoycs_wrcol
+XWC5   D5   DOPEN CSEN WPREB SHR DWEN WBL5   WBLB5   SWG5   VDD VDD VSS hoycs_wrcol
+XWC6   D6   DOPEN CSEN WPREB SHR DWEN WBL6   WBLB6   SWG6   VDD VDD VSS hoycs_wrcol
+XWC7   D7   DOPEN CSEN WPREB SHR DWEN WBL7   WBLB7   SWG7   VDD VDD VSS hoycs_wrcol
+XWC8   D8   DOPEN CSEN WPREB SHR DWEN WBL8   WBLB8   SWG8   VDD VDD VSS hoycs_wrcol
+XWC9   D9   DOPEN CSEN WPREB SHR DWEN WBL9   WBLB9   SWG9   VDD VDD VSS hoycs_wrcol
+XWC10  D10  DOPEN CSEN WPREB SHR DWEN WBL10  WBLB10  SWG10  VDD VDD VSS hoycs_wrcol
+XWC11  D11  DOPEN CSEN WPREB SHR DWEN WBL11  WBLB11  SWG11  VDD VDD VSS hoycs_wrcol
+XWC12  D12  DOPEN CSEN WPREB SHR DWEN WBL12  WBLB12  SWG12  VDD VDD VSS hoycs_wrcol
+XWC13  D13  DOPEN CSEN WPREB SHR DWEN WBL13  WBLB13  SWG13  VDD VDD VSS hoycs_wrcol
+XWC14  D14  DOPEN CSEN WPREB SHR DWEN WBL14  WBLB14  SWG14  VDD VDD VSS hoycs_wrcol
+XWC15  D15  DOPEN CSEN WPREB SHR DWEN WBL15  WBLB15  SWG15  VDD VDD VSS hoycs_wrcol
 
 * ------------------------------------------------------------------------------
 * Decoders and array
@@ -76,19 +77,19 @@ XRC15  RBL15  PREB RLAT Q15  VDD VSS hoycs_rdcol
 * ------------------------------------------------------------------------------
 * Replica column
 * ------------------------------------------------------------------------------
-XREP   RD RWEN RACT TRIM_EN IWEN DWEN VREF PASS VDD VSS hoycs_replica
+XREP   RD ROPEN RACT TRIM_EN SHR IWEN DWEN VREF PASS VDD VSS hoycs_replica
 
 * ------------------------------------------------------------------------------
 * Control wire loads
 * ------------------------------------------------------------------------------
-* Estimated wire load: about 100 um of Metal3 along the 17 write columns, or
-* along the 16 read columns, for each global control net. HOLD and HOLDB stay
-* inside the control block and the generator, about 30 um.
-CIWEN  IWEN   VSS 15f
-CDWEN  DWEN   VSS 15f
-CHOLD  HOLD   VSS 5f
-CHOLDB HOLDB  VSS 5f
-CWEN   WEN    VSS 15f
+* Estimated wire load: about 1 fF a column of Metal3 across the 17 write
+* columns, or the 16 read columns, for each global net. IWEN runs only from
+* the generator to the replica's comparator.
+CSHR   SHR    VSS 17f
+CDWEN  DWEN   VSS 17f
+CDOPEN DOPEN  VSS 16f
+CWPREB WPREB  VSS 16f
+CIWEN  IWEN   VSS 3f
 CPREB  PREB   VSS 15f
 CRLAT  RLAT   VSS 15f
 

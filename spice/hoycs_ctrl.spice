@@ -3,17 +3,20 @@
 * Input capture, clock phases and write enables
 * ------------------------------------------------------------------------------
 
-.subckt hoycs_ctrl CLK WE TEN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 HOLD HOLDB DWEN WDONE
-+ CK WACT WEN RWEN RACT WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT VDD VDDW VSS
+* VDDL feeds the DOPEN driver and VDDW the WPREB driver, the two nets into the
+* columns, so the energy testbench can split their shares. The macro ties them.
+.subckt hoycs_ctrl CLK WE TEN CSEN WA0 WA1 WA2 WA3 RA0 RA1 RA2 RA3 DWEN WDONEB
++ WACT DOPEN ROPEN WPREB RACT WAL0 WAL1 WAL2 WAL3 WWLEN RAL0 RAL1 RAL2 RAL3 REN PREB RLAT
++ VDD VDDL VDDW VSS
 
 * ------------------------------------------------------------------------------
 * Clock buffer
 * ------------------------------------------------------------------------------
-* ckb drives the CK buffer and the REN buffer, the read's critical path
+* ckb drives the ck buffer and the REN buffer, the read's critical path
 XMP1  ckb   CLK   VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMN1  ckb   CLK   VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* CK fans out to the RA latches, the edge pulse, the read phases and the
-* window generator, which closes the input latches with it
+* ck fans out to the RA latches, the edge pulse, the read phases and the
+* input latches' hold
 XMP2  ck    ckb   VDD   VDD  sg13_lv_pmos w=2.40u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XMN2  ck    ckb   VSS   VSS  sg13_lv_nmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
@@ -52,28 +55,44 @@ XMP14 setb  wt    VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd
 XMN12 setb  ck    c1    VSS  sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMN13 c1    ckdn  c2    VSS  sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMN14 c2    wt    VSS   VSS  sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-* rstb = not WDONE
-XMP15 rstb  WDONE VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN15 rstb  WDONE VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * NAND set-reset latch: set by the start pulse, reset by the self-timed end
 XMP16 act   setb  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMP17 act   actb  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN16 act   setb  c3    VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN17 c3    actb  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMP18 actb  act   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMP19 actb  rstb  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMP19 actb  WDONEB VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN18 actb  act   c4    VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN19 c4    rstb  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* WACT = act and rstb: pgen input, the enable gates and the capture latches'
-* HOLD path. rstb ends WACT at once, two gates before the latch itself resets,
-* so that at ss a write and its IWEN and DWEN end inside the cycle. WDONE stays
-* high four gates after that, so the latch is reset before rstb rises again.
+XMN19 c4    WDONEB VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* WACT = act and WDONEB: the generator's input and the input latches' hold.
+* WDONEB ends WACT at once, as the latch itself resets, so that at ss a write
+* ends inside its cycle. WDONEB stays low until WACT has fallen, three gates,
+* and the latch resets in two.
 XMP20 wactb act   VDD   VDD  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMP96 wactb rstb  VDD   VDD  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMP96 wactb WDONEB VDD   VDD  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMN20 wactb act   c6    VSS  sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMN96 c6    rstb  VSS   VSS  sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMN96 c6    WDONEB VSS   VSS  sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XMP21 WACT  wactb VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMN21 WACT  wactb VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* ------------------------------------------------------------------------------
+* Input hold
+* ------------------------------------------------------------------------------
+* HOLD = ck or WACT or DWEN. ck closes the input latches two gates after CLK
+* rising, long before WACT could, so the hold time of WE, WA and D stays
+* short. WACT and DWEN then keep them closed to the end of the write.
+* WACT falls last, so it sits next to the output
+XMP102 h1    ck    VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMP103 h2    DWEN  h1    VDD  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMP104 holdlow WACT h2   VDD  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMN102 holdlow ck    VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN103 holdlow WACT  VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMN104 holdlow DWEN  VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* six latches and the two open gates, about 10 fF a phase
+XMP105 HOLD  holdlow VDD   VDD  sg13_lv_pmos w=0.90u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
+XMN105 HOLD  holdlow VSS   VSS  sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMP106 HOLDB HOLD  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMN106 HOLDB HOLD  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ------------------------------------------------------------------------------
 * Write input latches, open while HOLD is low
@@ -146,49 +165,59 @@ XMN51 wa3b  HOLD  a34   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd
 XMN50 a34   WAL3  VSS   VSS  sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ------------------------------------------------------------------------------
-* Write enables
+* Nets into the columns
 * ------------------------------------------------------------------------------
-* WEN = wel and (CK or WACT), buffered for 16 columns and their wire. It rises
-* two gates after CLK, because it also closes each column's data latch, and D
-* may change 0.5 ns after CLK. WACT holds it to the end of the write. It runs
-* from its own supply pin, so the energy testbench can charge a sixteenth of it
-* to a column in both modes.
-XMP52 wenb  wel   VDDW  VDDW sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMP53 e4    ck    VDDW  VDDW sg13_lv_pmos w=2.40u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XMP97 wenb  WACT  e4    VDDW sg13_lv_pmos w=2.40u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XMN52 wenb  wel   e1    VSS  sg13_lv_nmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMN53 e1    ck    VSS   VSS  sg13_lv_nmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMN97 e1    WACT  VSS   VSS  sg13_lv_nmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-* about 65 fF: 16 columns at 2.1 fF, 15 fF of wire and the wordline enable.
-* Sized for WEN at the columns 0.4 ns after CLK at ss, inside the hold time of D.
-XMP54 WEN   wenb  VDDW  VDDW sg13_lv_pmos w=6.00u l=0.13u ad=2.040p as=2.040p pd=12.68u ps=12.68u
-XMN54 WEN   wenb  VSS   VSS  sg13_lv_nmos w=3.00u l=0.13u ad=1.020p as=1.020p pd=6.68u ps=6.68u
-* RWEN = tel and (CK or WACT), one replica column, timed as WEN so that the
-* replica's window starts where the columns' does
-XMP55 rwenb tel   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMP56 e5    ck    VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMP98 rwenb WACT  e5    VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMN55 rwenb tel   e2    VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN56 e2    ck    VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN98 e2    WACT  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMP57 RWEN  rwenb VDD   VDD  sg13_lv_pmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
-XMN57 RWEN  rwenb VSS   VSS  sg13_lv_nmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
+* DOPEN = not (wel and HOLD): the columns' data latches close one gate after
+* HOLD rises on a write and reopen only once DWEN has fallen, so a new D never
+* reaches a driver that is still on. Cycles without a write leave it high.
+* About 25 fF: 16 latch feet and 16 fF of wire.
+XMP110 DOPEN wel   VDDL  VDDL sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMP111 DOPEN HOLD  VDDL  VDDL sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMN110 DOPEN wel   e1    VSS  sg13_lv_nmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMN111 e1    HOLD  VSS   VSS  sg13_lv_nmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* WPREB = not (csenb and DOPEN): the conventional precharge, released with the
+* data latches and restarted two gates after them, once DWEN and the wordline
+* have fallen. It stays high in sharing mode.
+XMP114 csenb CSEN  VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMN114 csenb CSEN  VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMP115 prea  csenb VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMP116 prea  DOPEN VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN115 prea  csenb e2    VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN116 e2    DOPEN VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMP117 preb1 prea  VDDW  VDDW sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN117 preb1 prea  VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* about 30 fF: 32 precharge gates and 16 fF of wire
+XMP118 WPREB preb1 VDDW  VDDW sg13_lv_pmos w=0.80u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMN118 WPREB preb1 VSS   VSS  sg13_lv_nmos w=0.40u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* ROPEN = not (tel and HOLD): the replica's data latch, timed as DOPEN
+XMP119 ropb  tel   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMP120 ropb  HOLD  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN119 ropb  tel   e3    VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN120 e3    HOLD  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMP121 ropa  ropb  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN121 ropa  ropb  VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMP122 ROPEN ropa  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN122 ROPEN ropa  VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* ------------------------------------------------------------------------------
+* Replica and wordline enables
+* ------------------------------------------------------------------------------
 * RACT = WACT and tel arms the comparator and clears PASS, and must end with
-* the write, before IWEN falls, so it is not held by CK
-XMP99 ractb WACT  VDD   VDD  sg13_lv_pmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
-XMP100 ractb tel  VDD   VDD  sg13_lv_pmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
-XMN99 ractb WACT  e6    VSS  sg13_lv_nmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
-XMN100 e6   tel   VSS   VSS  sg13_lv_nmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
-XMP101 RACT ractb VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN101 RACT ractb VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* WWLEN = DWEN and WEN: trim writes (TEN without WE) leave the wordlines off
-XMP58 wweb  DWEN  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMP59 wweb  WEN   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMN58 wweb  DWEN  e3    VSS  sg13_lv_nmos w=0.90u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
-XMN59 e3    WEN   VSS   VSS  sg13_lv_nmos w=0.90u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
+* the write, before IWEN falls, so it is not held by ck
+XMP123 ractb WACT  VDD   VDD  sg13_lv_pmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
+XMP124 ractb tel   VDD   VDD  sg13_lv_pmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
+XMN123 ractb WACT  e6    VSS  sg13_lv_nmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
+XMN124 e6    tel   VSS   VSS  sg13_lv_nmos w=0.22u l=0.13u ad=0.075p as=0.075p pd=1.12u ps=1.12u
+XMP125 RACT ractb VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN125 RACT ractb VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* WWLEN = DWEN and wel: trim writes (TEN without WE) leave the wordlines off
+XMP126 wweb  DWEN  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP127 wweb  wel   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMN126 wweb  DWEN  e4    VSS  sg13_lv_nmos w=0.90u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
+XMN127 e4    wel   VSS   VSS  sg13_lv_nmos w=0.90u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
 * the decoder's enable pin is about 35 fF
-XMP60 WWLEN wweb  VDD   VDD  sg13_lv_pmos w=3.00u l=0.13u ad=1.020p as=1.020p pd=6.68u ps=6.68u
-XMN60 WWLEN wweb  VSS   VSS  sg13_lv_nmos w=1.50u l=0.13u ad=0.510p as=0.510p pd=3.68u ps=3.68u
+XMP128 WWLEN wweb  VDD   VDD  sg13_lv_pmos w=3.00u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMN128 WWLEN wweb  VSS   VSS  sg13_lv_nmos w=1.50u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * ------------------------------------------------------------------------------
 * Read address latches, open while CLK is high
@@ -258,18 +287,18 @@ XMN95 ckp   n9    VSS   VSS  sg13_lv_nmos w=0.15u l=0.26u ad=0.051p as=0.051p pd
 * PREB = NAND(ck, ckp), one wide gate driving the 16 precharge gates and their
 * wire, so the precharge stops three stages after CLK falling, ahead of the
 * read wordline
-XMP81 PREB  ck    VDD   VDD  sg13_lv_pmos w=2.00u l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u
-XMP82 PREB  ckp   VDD   VDD  sg13_lv_pmos w=2.00u l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u
-XMN81 PREB  ck    c5    VSS  sg13_lv_nmos w=2.00u l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u
-XMN82 c5    ckp   VSS   VSS  sg13_lv_nmos w=2.00u l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u
+XMP81 PREB  ck    VDD   VDD  sg13_lv_pmos w=2.00u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMP82 PREB  ckp   VDD   VDD  sg13_lv_pmos w=2.00u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN81 PREB  ck    c5    VSS  sg13_lv_nmos w=2.00u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN82 c5    ckp   VSS   VSS  sg13_lv_nmos w=2.00u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * REN follows CLK through three stages only, because the read must be valid
 * 0.7 ns after CLK falling. The precharge stops one gate earlier than the
 * read decoder can raise a wordline.
-XMP85 ren1  ckb   VDD   VDD  sg13_lv_pmos w=1.00u l=0.13u ad=0.340p as=0.340p pd=2.68u ps=2.68u
-XMN85 ren1  ckb   VSS   VSS  sg13_lv_nmos w=0.50u l=0.13u ad=0.170p as=0.170p pd=1.68u ps=1.68u
+XMP85 ren1  ckb   VDD   VDD  sg13_lv_pmos w=1.00u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMN85 ren1  ckb   VSS   VSS  sg13_lv_nmos w=0.50u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * the decoder's enable pin is about 35 fF
-XMP88 REN   ren1  VDD   VDD  sg13_lv_pmos w=4.00u l=0.13u ad=1.360p as=1.360p pd=8.68u ps=8.68u
-XMN88 REN   ren1  VSS   VSS  sg13_lv_nmos w=2.00u l=0.13u ad=0.680p as=0.680p pd=4.68u ps=4.68u
+XMP88 REN   ren1  VDD   VDD  sg13_lv_pmos w=4.00u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMN88 REN   ren1  VSS   VSS  sg13_lv_nmos w=2.00u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * RLAT = not ck: output latches open while CLK is low
 XMP89 RLAT  ck    VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMN89 RLAT  ck    VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u

@@ -1,9 +1,11 @@
 * ----------------------------------------------------------------------------
 * hoycs_pgen.spice
-* Sharing window, delayed write enable and write end
+* Sharing window SHR, delayed write enable and write end
 * ----------------------------------------------------------------------------
 
-.subckt hoycs_pgen WACT CK TRIM0 TRIM1 TRIM2 IWEN DWEN HOLD HOLDB WDONE VDD VSS
+* VDDS feeds the SHR driver and VDDD the DWEN driver, so the energy testbench
+* can split each net's share from the generator's own. The macro ties them.
+.subckt hoycs_pgen WACT TRIM0 TRIM1 TRIM2 SHR IWEN DWEN WDONEB VDDS VDDD VDD VSS
 
 * ----------------------------------------------------------------------------
 * Leg bias, VBN = 5/9 VDD
@@ -23,84 +25,77 @@ XMP46  VSS       VSS       bias11    bias11    sg13_lv_pmos w=1u     l=0.13u  ad
 XC1    VBN       VSS       cap_cmim  w=5u      l=5u   ; about 37 fF of MIM: a 2u x 2u NMOS of thin oxide leaked enough gate current to hold VBN 68 mV low at ss
 
 * ----------------------------------------------------------------------------
-* Window
+* Trimmed stages and IWEN
 * ----------------------------------------------------------------------------
-* The switch of a flip column opens after WEN, its local inverter, the release
-* NOR, the footer AOI and the switch NOR. WEN rises with CK, before WACT, so the
-* six stages below end about as the switch opens at tt, less the fixed IWEN
-* path behind the trimmed stages, and follow the column's logic delay.
-XMN25  lead1     WACT      VSS       VSS       sg13_lv_nmos w=0.15u  l=0.13u  ad=0.051p as=0.051p pd=0.98u  ps=0.98u  ; release-path replica, minimum gates as in the column
-XMP29  lead1     WACT      VDD       VDD       sg13_lv_pmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMN26  lead2     lead1     VSS       VSS       sg13_lv_nmos w=0.15u  l=0.13u  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
-XMP30  lead2     lead1     VDD       VDD       sg13_lv_pmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMN27  lead3     lead2     VSS       VSS       sg13_lv_nmos w=0.15u  l=0.13u  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
-XMP31  lead3     lead2     VDD       VDD       sg13_lv_pmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMN28  lead4     lead3     VSS       VSS       sg13_lv_nmos w=0.15u  l=0.13u  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
-XMP32  lead4     lead3     VDD       VDD       sg13_lv_pmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMN29  lead5     lead4     VSS       VSS       sg13_lv_nmos w=0.15u  l=0.26u  ad=0.051p as=0.051p pd=0.98u  ps=0.98u  ; long channels stand in for the column's stacked gates
-XMP33  lead5     lead4     VDD       VDD       sg13_lv_pmos w=0.3u   l=0.26u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMN30  lead6     lead5     VSS       VSS       sg13_lv_nmos w=0.15u  l=0.26u  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
-XMP34  lead6     lead5     VDD       VDD       sg13_lv_pmos w=0.3u   l=0.26u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XD1    lead6     first     TRIM0     TRIM1     TRIM2     VBN       VDD       VSS       hoycs_delay
+XD1    WACT      first     TRIM0     TRIM1     TRIM2     VBN       VDD       VSS       hoycs_delay
 XD2    first     second    TRIM0     TRIM1     TRIM2     VBN       VDD       VSS       hoycs_delay
-
-* IWEN driver
-XMN2   iwenb     WACT      iwen1     VSS       sg13_lv_nmos w=0.8u   l=0.13u  ad=0.272p as=0.272p pd=2.28u  ps=2.28u  ; WACT gates IWEN and DWEN, so both fall two gates after it
-XMN3   iwen1     second    VSS       VSS       sg13_lv_nmos w=0.8u   l=0.13u  ad=0.272p as=0.272p pd=2.28u  ps=2.28u
-XMP6   iwenb     WACT      VDD       VDD       sg13_lv_pmos w=0.8u   l=0.13u  ad=0.272p as=0.272p pd=2.28u  ps=2.28u
-XMP7   iwenb     second    VDD       VDD       sg13_lv_pmos w=0.8u   l=0.13u  ad=0.272p as=0.272p pd=2.28u  ps=2.28u
-XMN4   IWEN      iwenb     VSS       VSS       sg13_lv_nmos w=1.5u   l=0.13u  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u  ; about 60 fF of columns, replica and wire
-XMP8   IWEN      iwenb     VDD       VDD       sg13_lv_pmos w=3u     l=0.13u  ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u
+XMN2   iwenb     WACT      iwen1     VSS       sg13_lv_nmos w=0.4u   l=0.13u  ad=0.136p as=0.136p pd=1.48u  ps=1.48u
+XMN3   iwen1     second    VSS       VSS       sg13_lv_nmos w=0.4u   l=0.13u  ad=0.136p as=0.136p pd=1.48u  ps=1.48u
+XMP6   iwenb     WACT      VDD       VDD       sg13_lv_pmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XMP7   iwenb     second    VDD       VDD       sg13_lv_pmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XMN4   IWEN      iwenb     VSS       VSS       sg13_lv_nmos w=0.2u   l=0.13u  ad=0.068p as=0.068p pd=1.08u  ps=1.08u  ; the comparator and the DWEN gate only
+XMP8   IWEN      iwenb     VDD       VDD       sg13_lv_pmos w=0.4u   l=0.13u  ad=0.136p as=0.136p pd=1.48u  ps=1.48u
 
 * ----------------------------------------------------------------------------
-* DWEN
+* SHR, from WACT rising to IWEN rising
 * ----------------------------------------------------------------------------
-XMN7   dwenb     IWEN      dwen1     VSS       sg13_lv_nmos w=0.7u   l=0.13u  ad=0.238p as=0.238p pd=2.08u  ps=2.08u  ; two gates after IWEN, against one from IWEN to SWG in the column
-XMN8   dwen1     WACT      VSS       VSS       sg13_lv_nmos w=0.7u   l=0.13u  ad=0.238p as=0.238p pd=2.08u  ps=2.08u  ; 0.7u holds DWEN back for the gap, which was 26 ps at ff (mean - 3 sigma) on the drawn core with 0.9u
-XMP11  dwenb     IWEN      VDD       VDD       sg13_lv_pmos w=0.9u   l=0.13u  ad=0.306p as=0.306p pd=2.48u  ps=2.48u
-XMP12  dwenb     WACT      VDD       VDD       sg13_lv_pmos w=0.9u   l=0.13u  ad=0.306p as=0.306p pd=2.48u  ps=2.48u
-XMN9   DWEN      dwenb     VSS       VSS       sg13_lv_nmos w=2.2u   l=0.13u  ad=0.748p as=0.748p pd=5.08u  ps=5.08u  ; about 80 fF of columns, control, replica and wire
-XMP13  DWEN      dwenb     VDD       VDD       sg13_lv_pmos w=4.4u   l=0.13u  ad=1.5p   as=1.5p   pd=9.48u  ps=9.48u
+XMN5   shrb      WACT      shr1      VSS       sg13_lv_nmos w=0.8u   l=0.13u  ad=0.272p as=0.272p pd=2.28u  ps=2.28u
+XMN6   shr1      iwenb     VSS       VSS       sg13_lv_nmos w=0.8u   l=0.13u  ad=0.272p as=0.272p pd=2.28u  ps=2.28u
+XMP9   shrb      WACT      VDD       VDD       sg13_lv_pmos w=0.5u   l=0.13u  ad=0.17p as=0.17p pd=1.68u  ps=1.68u
+XMP10  shrb      iwenb     VDD       VDD       sg13_lv_pmos w=0.5u   l=0.13u  ad=0.17p as=0.17p pd=1.68u  ps=1.68u
+XMN7   SHR       shrb      VSS       VSS       sg13_lv_nmos w=1.2u   l=0.13u  ad=0.408p  as=0.408p  pd=3.08u  ps=3.08u  ; about 35 fF of columns, replica and wire
+XMP11  SHR       shrb      VDDS      VDDS      sg13_lv_pmos w=2.4u   l=0.13u  ad=0.816p  as=0.816p  pd=5.48u  ps=5.48u
 
 * ----------------------------------------------------------------------------
-* WDONE
+* Dummy capture at the far end of SHR
 * ----------------------------------------------------------------------------
-XMN10  write1    DWEN      VSS       VSS       sg13_lv_nmos w=0.15u  l=0.13u  ad=0.051p as=0.051p pd=0.98u  ps=0.98u  ; write time, 790 ps at ss from DWEN
-XMP14  write1    DWEN      VDD       VDD       sg13_lv_pmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMN11  write2    write1    VSS       VSS       sg13_lv_nmos w=0.15u  l=0.13u  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
-XMP15  write2    write1    VDD       VDD       sg13_lv_pmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMN12  write3    write2    VSS       VSS       sg13_lv_nmos w=0.15u  l=0.4u   ad=0.051p as=0.051p pd=0.98u  ps=0.98u  ; long channels scale with logic delay at fewer stages
-XMP16  write3    write2    VDD       VDD       sg13_lv_pmos w=0.3u   l=0.4u   ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMN13  write4    write3    VSS       VSS       sg13_lv_nmos w=0.15u  l=0.4u   ad=0.051p as=0.051p pd=0.98u  ps=0.98u
-XMP17  write4    write3    VDD       VDD       sg13_lv_pmos w=0.3u   l=0.4u   ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMN14  write5    write4    VSS       VSS       sg13_lv_nmos w=0.15u  l=0.4u   ad=0.051p as=0.051p pd=0.98u  ps=0.98u
-XMP18  write5    write4    VDD       VDD       sg13_lv_pmos w=0.3u   l=0.4u   ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMN15  write6    write5    VSS       VSS       sg13_lv_nmos w=0.15u  l=0.4u   ad=0.051p as=0.051p pd=0.98u  ps=0.98u
-XMP19  write6    write5    VDD       VDD       sg13_lv_pmos w=0.3u   l=0.4u   ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMN16  wdoneb    WACT      wdone1    VSS       sg13_lv_nmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMN17  wdone1    write6    VSS       VSS       sg13_lv_nmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMP20  wdoneb    WACT      VDD       VDD       sg13_lv_pmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMP21  wdoneb    write6    VDD       VDD       sg13_lv_pmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMN18  WDONE     wdoneb    VSS       VSS       sg13_lv_nmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMP22  WDONE     wdoneb    VDD       VDD       sg13_lv_pmos w=0.6u   l=0.13u  ad=0.204p as=0.204p pd=1.88u  ps=1.88u
+* A flip column's capture node, its inverter and the switch gates they drive,
+* the NOR's input standing for the NMOS gate. It rises and falls with the
+* columns' switch gates, so DWEN follows their turn-off over corners, loads
+* and mismatch.
+XMP12  dcap      SHR       VDD       VDD       sg13_lv_pmos w=0.30u  l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XMN8   dcap      VDD       dc1       VSS       sg13_lv_nmos w=0.40u  l=0.13u  ad=0.136p as=0.136p pd=1.48u  ps=1.48u
+XMN9   dc1       VDD       dc2       VSS       sg13_lv_nmos w=0.40u  l=0.13u  ad=0.136p as=0.136p pd=1.48u  ps=1.48u
+XMN10  dc2       SHR       VSS       VSS       sg13_lv_nmos w=0.40u  l=0.13u  ad=0.136p as=0.136p pd=1.48u  ps=1.48u
+XMP13  dcapb     dcap      VDD       VDD       sg13_lv_pmos w=0.40u  l=0.13u  ad=0.136p as=0.136p pd=1.48u  ps=1.48u
+XMN11  dcapb     dcap      VSS       VSS       sg13_lv_nmos w=0.20u  l=0.13u  ad=0.068p as=0.068p pd=1.08u  ps=1.08u
+XMP14  VDD       dcap      VDD       VDD       sg13_lv_pmos w=1.20u  l=0.13u  ad=0.408p  as=0.408p  pd=3.08u  ps=3.08u  ; the switch PMOS gate as a load
 
 * ----------------------------------------------------------------------------
-* HOLD and HOLDB
+* DWEN, three gates after the dummy switch gate falls
 * ----------------------------------------------------------------------------
-* CK closes the input latches two gates after CLK rising, long before WACT
-* could, so the hold time of WE, WA and D stays short. WACT and DWEN then keep
-* them closed to the end of the write.
-XMN24  holdlow   CK        VSS       VSS       sg13_lv_nmos w=0.4u   l=0.13u  ad=0.136p as=0.136p pd=1.48u  ps=1.48u  ; the fast path of the write start
-XMN19  holdlow   WACT      VSS       VSS       sg13_lv_nmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u  ; HOLD falls after both WACT and DWEN, 320 ps after DWEN at ss
-XMN20  holdlow   DWEN      VSS       VSS       sg13_lv_nmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMP28  hold0     CK        VDD       VDD       sg13_lv_pmos w=1u     l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMP23  hold1     WACT      hold0     VDD       sg13_lv_pmos w=1u     l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMP24  holdlow   DWEN      hold1     VDD       sg13_lv_pmos w=1u     l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-XMN21  HOLD      holdlow   VSS       VSS       sg13_lv_nmos w=0.6u   l=0.13u  ad=0.204p as=0.204p pd=1.88u  ps=1.88u  ; about 15 fF each, the control block latches and 30 um of wire
-XMP25  HOLD      holdlow   VDD       VDD       sg13_lv_pmos w=1.2u   l=0.13u  ad=0.408p as=0.408p pd=3.08u  ps=3.08u
-XMN22  holdhigh  holdlow   VSS       VSS       sg13_lv_nmos w=0.15u  l=0.13u  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
-XMP26  holdhigh  holdlow   VDD       VDD       sg13_lv_pmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
-XMN23  HOLDB     holdhigh  VSS       VSS       sg13_lv_nmos w=0.6u   l=0.13u  ad=0.204p as=0.204p pd=1.88u  ps=1.88u
-XMP27  HOLDB     holdhigh  VDD       VDD       sg13_lv_pmos w=1.2u   l=0.13u  ad=0.408p as=0.408p pd=3.08u  ps=3.08u
+* dwenpre = NOR(dcapb, iwenb): high from the window's end to the write's end
+XMN13  dwenpre   dcapb     VSS       VSS       sg13_lv_nmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN14  dwenpre   iwenb     VSS       VSS       sg13_lv_nmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMP15  dw1       iwenb     VDD       VDD       sg13_lv_pmos w=1.2u   l=0.13u  ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMP16  dwenpre   dcapb     dw1       VDD       sg13_lv_pmos w=1.2u   l=0.13u  ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* dwenb = NAND(dwenpre, WDONEB): WDONEB ends DWEN at once, two gates before
+* the control block's WACT
+XMN15  dwenb     dwenpre   dw2       VSS       sg13_lv_nmos w=1.0u   l=0.13u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMN26  dw2       WDONEB    VSS       VSS       sg13_lv_nmos w=1.0u   l=0.13u  ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMP17  dwenb     dwenpre   VDD       VDD       sg13_lv_pmos w=2.0u   l=0.13u  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMP28  dwenb     WDONEB    VDD       VDD       sg13_lv_pmos w=2.0u   l=0.13u  ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN16  DWEN      dwenb     VSS       VSS       sg13_lv_nmos w=2.5u   l=0.13u  ad=0.85p  as=0.85p  pd=5.68u  ps=5.68u  ; about 55 fF of columns, control, replica and wire
+XMP18  DWEN      dwenb     VDDD      VDDD      sg13_lv_pmos w=5.0u   l=0.13u  ad=1.7p  as=1.7p  pd=10.68u  ps=10.68u
+
+* ----------------------------------------------------------------------------
+* WDONEB
+* ----------------------------------------------------------------------------
+XMN17  write1    DWEN      VSS       VSS       sg13_lv_nmos w=0.15u  l=0.13u  ad=0.051p as=0.051p pd=0.98u  ps=0.98u  ; write time, about 800 ps at ss from DWEN
+XMP19  write1    DWEN      VDD       VDD       sg13_lv_pmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XMN18  write2    write1    VSS       VSS       sg13_lv_nmos w=0.15u  l=0.13u  ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+XMP20  write2    write1    VDD       VDD       sg13_lv_pmos w=0.3u   l=0.13u  ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XMN19  write3    write2    VSS       VSS       sg13_lv_nmos w=0.15u  l=0.4u   ad=0.051p as=0.051p pd=0.98u  ps=0.98u  ; long channels scale with logic delay at fewer stages
+XMP21  write3    write2    VDD       VDD       sg13_lv_pmos w=0.3u   l=0.4u   ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XMN20  write4    write3    VSS       VSS       sg13_lv_nmos w=0.15u  l=0.4u   ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+XMP22  write4    write3    VDD       VDD       sg13_lv_pmos w=0.3u   l=0.4u   ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XMN21  write5    write4    VSS       VSS       sg13_lv_nmos w=0.15u  l=0.4u   ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+XMP23  write5    write4    VDD       VDD       sg13_lv_pmos w=0.3u   l=0.4u   ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XMN22  write6    write5    VSS       VSS       sg13_lv_nmos w=0.15u  l=0.4u   ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+XMP24  write6    write5    VDD       VDD       sg13_lv_pmos w=0.3u   l=0.4u   ad=0.102p as=0.102p pd=1.28u  ps=1.28u
+XMN23  WDONEB    WACT      wdone1    VSS       sg13_lv_nmos w=0.6u   l=0.13u  ad=0.204p as=0.204p pd=1.88u  ps=1.88u
+XMN24  wdone1    write6    VSS       VSS       sg13_lv_nmos w=0.6u   l=0.13u  ad=0.204p as=0.204p pd=1.88u  ps=1.88u
+XMP25  WDONEB    WACT      VDD       VDD       sg13_lv_pmos w=0.6u   l=0.13u  ad=0.204p as=0.204p pd=1.88u  ps=1.88u
+XMP26  WDONEB    write6    VDD       VDD       sg13_lv_pmos w=0.6u   l=0.13u  ad=0.204p as=0.204p pd=1.88u  ps=1.88u
 
 .ends hoycs_pgen

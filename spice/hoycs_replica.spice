@@ -3,13 +3,16 @@
 * Replica column for the window trim
 * ------------------------------------------------------------------------------
 
-.subckt hoycs_replica RD RWEN RACT TRIM_EN IWEN DWEN VREF PASS VDD VSS
+.subckt hoycs_replica RD ROPEN RACT TRIM_EN SHR IWEN DWEN VREF PASS VDD VSS
 
 * ------------------------------------------------------------------------------
 * Write column, always in sharing mode
 * ------------------------------------------------------------------------------
-* CSEN is tied high, so a trim write shares whatever the macro's CSEN pin is.
-XWR    RD RWEN VDD IWEN DWENR RWBL RWBLB RSWG VDD VSS hoycs_wrcol
+* CSEN is tied high and the precharge off, so a trim write shares from full
+* swing whatever the macro's CSEN pin is, and the replica, whose RD does not
+* change outside trim, draws no bitline charge on ordinary writes in either
+* mode.
+XWR    RD ROPEN VDD VDD SHR DWENR RWBL RWBLB RSWG VDD VDD VSS hoycs_wrcol
 
 * ------------------------------------------------------------------------------
 * Replica cells, wordlines off

@@ -50,21 +50,32 @@ set vdd $env(SIGNOFF_VDD)
 # ------------------------------------------------------------------------------
 # Cycle energy
 # ------------------------------------------------------------------------------
-# A cycle runs from one CLK rising edge to the next. A column's share is its
-# own supply's charge times VDD plus a sixteenth of each supply that serves
-# every column: the window generator, the WEN driver and the replica.
-set supplies {column i(vvddc) generator i(vvddp) wen i(vvddw) replica i(vvddr)}
+# A cycle runs from one CLK rising edge to the next. A column's share is the
+# charge of its own two supplies (bitline devices, logic) times VDD plus a
+# sixteenth of each supply that serves every column: the SHR and DWEN drivers,
+# the generator's own nodes, the DOPEN and WPREB drivers and the replica.
+set supplies {
+    bitline   i(vvddb)
+    logic     i(vvddc)
+    shr       i(vvdds)
+    dwen      i(vvddd)
+    generator i(vvddp)
+    dopen     i(vvddl)
+    wpreb     i(vvddw)
+    replica   i(vvddr)
+}
+set own {bitline logic}
 
-proc cycle_shares {waves vdd edge} {
-    global supplies
+proc cycle_shares {waves vdd edge {count 1}} {
+    global supplies own
     set time [column $waves time]
     set clock [column $waves v(clk)]
     set start [cross $time $clock [expr {$vdd / 2}] rise $edge]
-    set end [cross $time $clock [expr {$vdd / 2}] rise [expr {$edge + 1}]]
+    set end [cross $time $clock [expr {$vdd / 2}] rise [expr {$edge + $count}]]
     set shares {}
     foreach {name current} $supplies {
         set drawn [energy $time [column $waves $current] $vdd $start $end]
-        if {$name ne "column"} {
+        if {$name ni $own} {
             set drawn [expr {$drawn / 16.0}]
         }
         dict set shares $name $drawn
@@ -76,14 +87,19 @@ proc total {shares} {
     return [tcl::mathop::+ {*}[dict values $shares]]
 }
 
-# Cycles after the power-up and trim cycles: 5 sets the column to 1, 6 flips
-# it to 0, 7 writes 0 again, 8 changes the mode, 9 to 11 repeat 5 to 7
-# conventionally.
+# Each write is measured over three cycles from the one before it: 9 flips
+# column 0 from 1 to 0, 12 writes 0 again, and 20 and 23 repeat them
+# conventionally. Cycle 25 is idle, and two of its cycles, the leakage that the
+# window holds beyond its write's own cycle, are taken off every share.
 foreach {suffix file} {"" energy_trimmed.txt _untrimmed energy_untrimmed.txt} {
     set waves [read_waves [file join $folder $file]]
+    set idle [cycle_shares $waves $vdd 25]
     set energies {}
-    foreach {write edge} {flip 6 nonflip 7 reference_flip 10 reference_nonflip 11} {
-        set shares [cycle_shares $waves $vdd $edge]
+    foreach {write edge} {flip 9 nonflip 12 reference_flip 20 reference_nonflip 23} {
+        set shares [cycle_shares $waves $vdd [expr {$edge - 1}] 3]
+        foreach name [dict keys $shares] {
+            dict set shares $name [expr {[dict get $shares $name] - 2 * [dict get $idle $name]}]
+        }
         foreach {name value} $shares {
             puts [format "%s_%s%s_fj = %.4g" $write $name $suffix [expr {1e15 * $value}]]
         }
@@ -100,15 +116,19 @@ foreach {suffix file} {"" energy_trimmed.txt _untrimmed energy_untrimmed.txt} {
 # ------------------------------------------------------------------------------
 # Idle current
 # ------------------------------------------------------------------------------
-# Cycle 12 holds no write, so after its CLK falling edge column 0 idles in
+# Cycle 25 holds no write, so after its CLK falling edge column 0 idles in
 # conventional mode with both bitlines precharged. The window starts 1.4 ns
-# after that edge, when the charge the edge couples into VDDC has died away.
+# after that edge, when the charge the edge couples into the column has died
+# away, and ends before the next rising edge.
 set idleSettle 1.4e-9
-set idleLength 2.0e-9
+set idleLength 1.0e-9
 foreach {suffix file} {"" energy_trimmed.txt _untrimmed energy_untrimmed.txt} {
     set waves [read_waves [file join $folder $file]]
-    set fall [cross [column $waves time] [column $waves v(clk)] [expr {$vdd / 2}] fall 12]
+    set fall [cross [column $waves time] [column $waves v(clk)] [expr {$vdd / 2}] fall 25]
     set start [expr {$fall + $idleSettle}]
-    set current [idle_current $waves i(vvddc) $vdd $start [expr {$start + $idleLength}]]
+    set current 0.0
+    foreach supply {i(vvddb) i(vvddc)} {
+        set current [expr {$current + [idle_current $waves $supply $vdd $start [expr {$start + $idleLength}]]}]
+    }
     puts [format "idle_conventional%s_na = %.4g" $suffix [expr {1e9 * $current}]]
 }
