@@ -7,12 +7,13 @@ HOYCS datasheet
 
 HOYCS is the write path and periphery of a 16-word by 16-bit register file with one write
 port and one read port, for IHP SG13G2 with sg13_lv devices, 1.08 to 1.32 V and 0 to 85 C.
-The array is built of 8T cells, so reads never touch the write bitlines. Between writes
-each column's driver holds WBL and WBLB at full swing with the last data written to the
-column. A write compares the new bit with that held value in a pass-transistor XOR. A
-non-flip column draws no bitline charge. A flip column releases its driver, shares charge
-between WBL and WBLB through a transmission gate for a trimmed window, and drives the new
-value from mid-rail when the delayed write enable (DWEN) arrives. The technique follows the
+The array is built of 8T cells, so reads never touch the write bitlines. Between writes a
+weak keeper in each column holds WBL and WBLB at full swing with the last data written to
+the column. A write compares the new bit with that held value in a pass-transistor XOR. A
+non-flip column draws no bitline charge. In a flip column a footed capture node falls on the
+window pulse SHR, which reaches every column, and opens a transmission gate between WBL and
+WBLB for the trimmed window. The delayed write enable (DWEN) then enables the drivers of
+every column, and a flip column's driver takes the new value from mid-rail. The technique follows the
 slides "Charge-Sharing Write for Register Files", sections "Conditional Charge-Sharing
 Architecture", "CS Period Generator" and "Charge-Sharing Switch".
 
@@ -58,7 +59,7 @@ falling.
        the comparator's threshold divider
    * - VREF
      - in
-     - Trim reference; the threshold is VREF - VDD/2, 40 mV by default
+     - Trim reference; the threshold is VREF - VDD/2, 60 mV by default
    * - PASS
      - out
      - Comparator decision, cleared at the start of every replica write and
@@ -74,14 +75,16 @@ falling.
 ---------
 
 A write starts at CLK rising when WE (or TRIM_EN) is high. The input latches close two gates
-after the edge and stay closed until the self-timed end of the write, and WEN, which rises
-two gates after the edge, closes each column's data latch, so WE, WA and D need a hold time
-of 0.8 ns and may change after it. WACT starts the window generator. A flip column's release
-turns off the header and the footer that its two bitline inverters share, and the switch
-opens once the footer is off. IWEN, from the trimmed stages, closes the switch, and DWEN,
-two gates later, turns the header and footer on with the new data and raises the write
-wordline. WDONE ends the write a fixed delay after DWEN. In conventional mode the footer is
-on only while DWEN and WEN are high, and the precharge restarts once both have fallen.
+after the edge and stay closed until DWEN has fallen, and DOPEN, one gate later, closes each
+column's data latch for as long, so WE, WA and D need a hold time of 0.8 ns and may change
+after it. WACT starts the window generator, which raises SHR in every column. In a flip
+column the XOR's output discharges the capture node, which opens the switch, until IWEN from
+the trimmed stages ends SHR and the capture node's precharge closes it again. DWEN, timed
+from a dummy capture node at the far end of SHR, enables the tristate drivers of every
+column with the latched data and raises the write wordline. WDONEB ends DWEN a fixed delay
+later and resets the control block. In conventional mode the capture node and the keeper's
+lower half are off, WPREB precharges both bitlines between writes, releases them with DOPEN
+and restarts two gates after DOPEN reopens, once the wordline has fallen.
 
 3.2 Read
 --------
@@ -95,7 +98,8 @@ before the RBL precharge restarts.
 --------
 
 The window is trimmed on a replica column, a write column with 16 cells whose wordlines stay
-off, always in sharing mode whatever CSEN is. A write with TRIM_EN high writes RD to the
+off, always in sharing mode whatever CSEN is: its CSEN pin is tied high and its precharge
+off, so a trim write shares from full swing in either mode. A write with TRIM_EN high writes RD to the
 replica and leaves the array's wordlines off. For each code the search writes 1, leaves one
 cycle without a replica write, writes 0 and reads PASS after the write of 0. It steps the
 code up from 0 and takes the first passing code plus one.

@@ -727,6 +727,20 @@ itself, the ledger of a write is the charge of those three cycles less two
 idle cycles, and the data change costs 8.1 fJ at tt and 9.3 fJ at ss in both
 modes.
 
+2.36 Replica's mode
+-------------------
+
+The plan gave the replica's precharge, keeper foot and capture hold-off CSEN
+or TRIM_EN, so that a trim write with CSEN low shares from full swing. DWEN
+enables the replica's driver on every write, though, so with CSEN low and
+TRIM_EN low its precharge would either fight its driver on every ordinary
+write or need a toggling net of its own. RD changes only in trim, so the
+replica's CSEN pin is tied high and its precharge net off instead. Its
+bitlines then hold full swing in both modes, a trim write shares from full
+swing whatever CSEN is, and ordinary writes are non-flip writes of the
+replica, which draw no bitline charge. The trim write testbench's row
+trim_csen_independent covers it.
+
 3. Block findings not yet mended
 ================================
 

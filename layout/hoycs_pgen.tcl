@@ -39,35 +39,35 @@ set pg_sizes {
     hoycs_pgen   XMP10        0.5    0.13
     hoycs_pgen   XMN7         1.2    0.13
     hoycs_pgen   XMP11        2.4    0.13
-    hoycs_pgen   XMP12        0.3    0.13
+    hoycs_pgen   XMP12        0.6    0.13
     hoycs_pgen   XMN8         0.4    0.13
     hoycs_pgen   XMN9         0.4    0.13
     hoycs_pgen   XMN10        0.4    0.13
-    hoycs_pgen   XMP13        0.4    0.13
-    hoycs_pgen   XMN11        0.2    0.13
+    hoycs_pgen   XMP13        0.8    0.13
+    hoycs_pgen   XMN11        0.4    0.13
     hoycs_pgen   XMP14        1.2    0.13
-    hoycs_pgen   XMN13        0.3    0.13
-    hoycs_pgen   XMN14        0.3    0.13
-    hoycs_pgen   XMP15        1.2    0.13
-    hoycs_pgen   XMP16        1.2    0.13
-    hoycs_pgen   XMN15        1.0    0.13
-    hoycs_pgen   XMN26        1.0    0.13
-    hoycs_pgen   XMP17        2.0    0.13
-    hoycs_pgen   XMP28        2.0    0.13
-    hoycs_pgen   XMN16        2.5    0.13
-    hoycs_pgen   XMP18        5.0    0.13
+    hoycs_pgen   XMN13        0.5    0.13
+    hoycs_pgen   XMN14        0.5    0.13
+    hoycs_pgen   XMP15        2      0.13
+    hoycs_pgen   XMP16        2      0.13
+    hoycs_pgen   XMN15        1.5    0.13
+    hoycs_pgen   XMN26        1.5    0.13
+    hoycs_pgen   XMP17        2.5    0.13
+    hoycs_pgen   XMP28        2.5    0.13
+    hoycs_pgen   XMN16        3      0.13
+    hoycs_pgen   XMP18        6      0.13
     hoycs_pgen   XMN17        0.15   0.13
     hoycs_pgen   XMP19        0.3    0.13
     hoycs_pgen   XMN18        0.15   0.13
     hoycs_pgen   XMP20        0.3    0.13
-    hoycs_pgen   XMN19        0.15   0.4
-    hoycs_pgen   XMP21        0.3    0.4
-    hoycs_pgen   XMN20        0.15   0.4
-    hoycs_pgen   XMP22        0.3    0.4
-    hoycs_pgen   XMN21        0.15   0.4
-    hoycs_pgen   XMP23        0.3    0.4
-    hoycs_pgen   XMN22        0.15   0.4
-    hoycs_pgen   XMP24        0.3    0.4
+    hoycs_pgen   XMN19        0.3    0.13
+    hoycs_pgen   XMP21        0.6    0.13
+    hoycs_pgen   XMN20        0.3    0.13
+    hoycs_pgen   XMP22        0.6    0.13
+    hoycs_pgen   XMN21        0.3    0.13
+    hoycs_pgen   XMP23        0.6    0.13
+    hoycs_pgen   XMN22        0.3    0.13
+    hoycs_pgen   XMP24        0.6    0.13
     hoycs_pgen   XMN23        0.6    0.13
     hoycs_pgen   XMN24        0.6    0.13
     hoycs_pgen   XMP25        0.6    0.13

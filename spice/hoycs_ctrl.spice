@@ -82,15 +82,15 @@ XMN21 WACT  wactb VSS   VSS  sg13_lv_nmos w=0.60u l=0.13u ad=0.204p as=0.204p pd
 * rising, long before WACT could, so the hold time of WE, WA and D stays
 * short. WACT and DWEN then keep them closed to the end of the write.
 * WACT falls last, so it sits next to the output
-XMP102 h1    ck    VDD   VDD  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMP103 h2    DWEN  h1    VDD  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMP104 holdlow WACT h2   VDD  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMN102 holdlow ck    VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN103 holdlow WACT  VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMN104 holdlow DWEN  VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMP102 h1    ck    VDD   VDD  sg13_lv_pmos w=2.00u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMP103 h2    DWEN  h1    VDD  sg13_lv_pmos w=2.00u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMP104 holdlow WACT h2   VDD  sg13_lv_pmos w=2.00u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN102 holdlow ck    VSS   VSS  sg13_lv_nmos w=0.40u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
+XMN103 holdlow WACT  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMN104 holdlow DWEN  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * six latches and the two open gates, about 10 fF a phase
-XMP105 HOLD  holdlow VDD   VDD  sg13_lv_pmos w=0.90u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
-XMN105 HOLD  holdlow VSS   VSS  sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.153p pd=1.58u ps=1.58u
+XMP105 HOLD  holdlow VDD   VDD  sg13_lv_pmos w=1.60u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XMN105 HOLD  holdlow VSS   VSS  sg13_lv_nmos w=0.80u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XMP106 HOLDB HOLD  VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMN106 HOLDB HOLD  VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 

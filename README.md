@@ -2,13 +2,14 @@
 
 HOYCS is the write path and periphery of a 16-word by 16-bit register file with one write
 port and one read port, for IHP SG13G2 with sg13_lv devices at 1.08 to 1.32 V and 0 to 85 C.
-Its main figure is write energy. Each column's write bitlines hold the last data written to
-that column. A pass-transistor XOR compares the new bit with them: a non-flip column does
-nothing on its bitlines, and a flip column shares charge between WBL and WBLB through a
-transmission gate for a trimmed window before it drives the new value from mid-rail. The
-window comes from current-starved delay stages trimmed by TRIM[2:0], and a StrongARM
-comparator on a replica column finds the code in production. The technique follows the
-slides "Charge-Sharing Write for Register Files", sections "Conditional Charge-Sharing
+Its main figure is write energy. A weak keeper in each column holds its write bitlines at the
+last data written to that column. A pass-transistor XOR compares the new bit with them: a
+non-flip column does nothing on its bitlines, and a flip column's footed capture node falls on
+the shared window pulse SHR and opens a transmission gate between WBL and WBLB for the trimmed
+window, before DWEN enables every column's driver and the driver takes the new value from
+mid-rail. The window comes from current-starved delay stages trimmed by TRIM[2:0], and a
+StrongARM comparator on a replica column finds the code in production. The technique follows
+the slides "Charge-Sharing Write for Register Files", sections "Conditional Charge-Sharing
 Architecture", "CS Period Generator" and "Charge-Sharing Switch".
 
 ```
@@ -16,14 +17,14 @@ Architecture", "CS Period Generator" and "Charge-Sharing Switch".
                  |                       |                    |
           +------v------+   WACT  +------v------+      +------v------+
           |  hoycs_ctrl |-------->|  hoycs_pgen |----->|hoycs_replica|--> PASS
-          +--+-------+--+   CK    | delay stages|IWEN  | wrcol + SA  |
-             |       |            +------+------+DWEN  +-------------+
-        WWLEN|    REN|                   | IWEN DWEN
-      +------v--+ +--v------+     +------v------+
-      | decoder | | decoder |     | hoycs_wrcol |  x16: latches, XOR, driver, switch
-      +----+----+ +----+----+     +------+------+
-           | WWL       | RWL             | WBL WBLB
-      +----v-----------v-----------------v------+
+          +--+---+---+--+  WDONEB | delay stages| SHR  | wrcol + SA  |
+             |   |   |<-----------+------+------+ DWEN +-------------+
+        WWLEN| REN| DOPEN WPREB          | SHR DWEN
+      +------v--+ +v-------+ |    +------v------+
+      | decoder | | decoder| +--->| hoycs_wrcol |  x16: data latch, XOR, capture,
+      +----+----+ +---+----+      +------+------+       switch, keeper, drivers
+           | WWL      | RWL              | WBL WBLB
+      +----v----------v------------------v------+
       |  hoycs_array: 16 x 16 8T cells           |
       +---------------------+--------------------+
                             | RBL
