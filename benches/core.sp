@@ -28,13 +28,13 @@ CCSEN  CSEN  0     20f
 * Control edges
 * ------------------------------------------------------------------------------
 * The control block is not drawn, so its outputs come from sources with its
-* edges at tt after CLK crosses VDD/2 (WACT 0.36 ns, DOPEN falling 0.40 ns).
+* edges at tt after CLK crosses VDD/2 (WACT 0.33 ns, DOPEN falling 0.36 ns).
 * The gap follows SHR in both the column and the generator, so it does not
 * depend on these edges. WACT stays high to 3.6 ns after CLK, past DWEN at ss,
 * and DOPEN reopens the data latch at 4.2 ns, after DWEN has fallen. CLK
 * itself is the time reference of the measurement. Writes are at the second
 * and fourth CLK edges, 1 and then 0.
-.param wact=0.36n wactend=3.6n dopen=0.40n dopenend=4.2n rise=50p
+.param wact=0.33n wactend=3.6n dopen=0.36n dopenend=4.2n rise=50p
 VCLK   CLK   0     pwl(0 0 1n 0 1.05n {vdd} 3.5n {vdd} 3.55n 0 6n 0 6.05n {vdd} 8.5n {vdd}
 + 8.55n 0 11n 0 11.05n {vdd} 13.5n {vdd} 13.55n 0 16n 0 16.05n {vdd} 18.5n {vdd} 18.55n 0)
 VWACT  WACT_src 0  pwl(0 0 {6n+wact} 0 {6n+wact+rise} {vdd} {6n+wactend} {vdd} {6n+wactend+rise} 0

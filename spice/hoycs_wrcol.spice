@@ -78,18 +78,19 @@ XMN18 kc    CSEN  VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd
 * A tristate on each bitline, its enables next to the bitline and enabled by
 * DWEN in every column. With one header and one footer shared by both
 * bitlines, a new D joined the held bitlines to the floating header and footer
-* nodes, and moved them by 150 mV at ff. Sized to take a bitline from
-* mid-rail to a rail in the ss write time.
+* nodes, and moved them by 150 mV at ff. The pull-downs are sized for the
+* conventional write, which takes a precharged bitline low from the rail and
+* failed at tt with 0.5 um in the write time that a flip from mid-rail needs.
 XMP14 dwenb DWEN  VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMN19 dwenb DWEN  VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMP15 hb    dlb   VDDB  VDDB sg13_lv_pmos w=0.80u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XMP16 WBL   dwenb hb    VDDB sg13_lv_pmos w=0.80u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XMN20 WBL   DWEN  fb    VSS  sg13_lv_nmos w=0.50u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMN21 fb    dlb   VSS   VSS  sg13_lv_nmos w=0.50u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMN20 WBL   DWEN  fb    VSS  sg13_lv_nmos w=0.80u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMN21 fb    dlb   VSS   VSS  sg13_lv_nmos w=0.80u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XMP17 hbb   dl    VDDB  VDDB sg13_lv_pmos w=0.80u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XMP18 WBLB  dwenb hbb   VDDB sg13_lv_pmos w=0.80u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XMN22 WBLB  DWEN  fbb   VSS  sg13_lv_nmos w=0.50u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMN23 fbb   dl    VSS   VSS  sg13_lv_nmos w=0.50u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMN22 WBLB  DWEN  fbb   VSS  sg13_lv_nmos w=0.80u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMN23 fbb   dl    VSS   VSS  sg13_lv_nmos w=0.80u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 
 * ------------------------------------------------------------------------------
 * Conventional precharge
