@@ -229,43 +229,31 @@ testbench's search picked at that corner.
 6. Layout
 =========
 
-The window generator with its two delay stages and the write column are drawn by
-layout/hoycs_core.tcl in Magic, with the PDK's device generators, and pass the PDK's KLayout
-DRC deck and LVS against their schematics. The cells are listed below with the area and
-wiring figures of `signoff run signoff/hoycs_core.toml --only drc,lvs,pex,faults` on the
-commit that drew them.
+The window generator with its two delay stages is drawn by layout/hoycs_core.tcl in Magic,
+with the PDK's device generators, and is judged against its schematic by the PDK's KLayout
+DRC deck and LVS in signoff/hoycs_core.toml. The lean write column is not drawn yet: the
+core configuration simulates its schematic, and the macro's rows run on the schematic. The
+cells are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 28 24 24
 
    * - Cell
      - Size
      - Area
-     - Extracted wiring
-   * - hoycs_wrcol
-     - 21.45 x 36.37 um
-     - 780 um2
-     - 100 fF
    * - hoycs_delay
      - 37.7 x 9.85 um
      - 371 um2
-     - 38 fF
    * - hoycs_pgen, with two hoycs_delay
-     - 122.0 x 26.75 um
-     - 3264 um2
-     - 165 fF
+     - 92.6 x 25.85 um
+     - 2394 um2
 
-In the write column WBL and WBLB and the devices on them are mirrored about the sharing
-switch, and their extracted capacitances are 5.67 and 5.64 fF. The control nets WEN, CSEN,
-DWEN and IWEN cross the column on Metal3 rails, so sixteen columns placed side by side join
-them. In each delay stage the eight starving legs lie in one row and one orientation
-between two dummies, and the two stages of the generator are drawn alike.
-
-.. image:: figures/hoycs_wrcol_layout.png
-   :width: 35%
+The generator's bias divider and MIM capacitor lie at its left end, with one row of NMOS and
+one of PMOS facing a Metal3 channel, and the two delay stages above it, mirrored about their
+junction. The PMOS of the SHR and DWEN drivers sit in NWell islands of their own on VDDS and
+VDDD. In each delay stage the eight starving legs lie in one row and one orientation between
+two dummies.
 
 .. image:: figures/hoycs_pgen_layout.png
-   :width: 90%
-
-The plots are made from the drawn GDS by `make plots`.
+   :width: 100%

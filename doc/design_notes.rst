@@ -741,6 +741,25 @@ swing whatever CSEN is, and ordinary writes are non-flip writes of the
 replica, which draw no bitline charge. The trim write testbench's row
 trim_csen_independent covers it.
 
+2.37 Drawn generator slower than its schematic
+----------------------------------------------
+
+The generator was redrawn for the lean column, 92.6 x 25.85 um, with about
+65 fF on the nets that toggle on a write (WACT 7.9, iwenb 7.1, dwenb 5.1,
+dcap 4.3, write6 4.2 fF and 2.1 to 2.5 fF on each stage of the write timer).
+With its extraction and the schematic column at ss, code 5, the write timer
+took 1.8 ns from DWEN to WDONEB instead of 0.8 ns, and the dummy capture's
+inverter fell 205 ps after column 0's switch gate instead of 25 ps, so the
+data latches reopened 0.96 ns after the next CLK edge (scratch window run at
+ss). The timer's last four stages went from 0.15/0.3 um at L 0.4 um to
+0.3/0.6 um at L 0.13 um, the dummy's precharge and inverter to twice a
+column's, and the NOR, the NAND and the DWEN driver of the DWEN path to 0.5/2.0,
+1.5/2.5 and 3/6 um. The same run then reopened the latches 4.9 ns after CLK,
+and the pattern testbench at ss with the drawn generator read no bit error.
+On the schematic the timer is now 0.66 ns at ss, and a conventional write
+from the rail failed at tt with the first 0.5 um driver pull-downs (six bits
+at tt, pattern testbench), which are now 0.8 um.
+
 3. Block findings not yet mended
 ================================
 
