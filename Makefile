@@ -25,11 +25,13 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hoycs_core.tcl < /dev/null
-	@test -f build/layout/hoycs_pgen.mag && test -f build/layout/hoycs_delay.mag
+	@test -f build/layout/hoycs_wrcol.mag && test -f build/layout/hoycs_pgen.mag \
+	    && test -f build/layout/hoycs_delay.mag
 
 # Datasheet plots of the drawn cells, committed in doc/figures
 plots: layout
 	$(PYTHON_EXE) layout/plot_core.py build/layout/hoycs_pgen.gds doc/figures/hoycs_pgen_layout.png 1000 280
+	$(PYTHON_EXE) layout/plot_core.py build/layout/hoycs_wrcol.gds doc/figures/hoycs_wrcol_layout.png 180 1000
 
 # ------------------------------------------------------------------------------
 # Own tests: measurements and stimulus generator

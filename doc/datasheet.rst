@@ -229,11 +229,10 @@ testbench's search picked at that corner.
 6. Layout
 =========
 
-The window generator with its two delay stages is drawn by layout/hoycs_core.tcl in Magic,
-with the PDK's device generators, and is judged against its schematic by the PDK's KLayout
-DRC deck and LVS in signoff/hoycs_core.toml. The lean write column is not drawn yet: the
-core configuration simulates its schematic, and the macro's rows run on the schematic. The
-cells are listed below.
+The window generator with its two delay stages and the write column are drawn by
+layout/hoycs_core.tcl in Magic, with the PDK's device generators, and are judged against
+their schematics by the PDK's KLayout DRC deck and LVS in signoff/hoycs_core.toml. The
+macro's rows still run on the schematic. The cells are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +241,9 @@ cells are listed below.
    * - Cell
      - Size
      - Area
+   * - hoycs_wrcol
+     - 5.00 x 27.93 um
+     - 140 um2
    * - hoycs_delay
      - 37.7 x 9.85 um
      - 371 um2
@@ -253,7 +255,13 @@ The generator's bias divider and MIM capacitor lie at its left end, with one row
 one of PMOS facing a Metal3 channel, and the two delay stages above it, mirrored about their
 junction. The PMOS of the SHR and DWEN drivers sit in NWell islands of their own on VDDS and
 VDDD. In each delay stage the eight starving legs lie in one row and one orientation between
-two dummies.
+two dummies. The write column is one tile at the array's 5 um pitch, its bitlines on its two
+edges, the column-wide nets crossing it once each, and its stacks sharing diffusion. Its
+wiring, 41.2 fF with WBL and WBLB at 6.40 and 6.00 fF (signoff extract), is still above the
+15 fF planned.
+
+.. image:: figures/hoycs_wrcol_layout.png
+   :width: 20%
 
 .. image:: figures/hoycs_pgen_layout.png
    :width: 100%

@@ -1,13 +1,13 @@
 # ------------------------------------------------------------------------------
 # layout/hoycs_core.tcl
-# Draws the window generator of the core
+# Draws the write column and the window generator
 # ------------------------------------------------------------------------------
 
 units microns
 file mkdir build/layout
 
-# The lean write column is not drawn yet, so only the generator is sourced.
 set layout_dir [file dirname [file normalize [info script]]]
+source [file join $layout_dir hoycs_wrcol.tcl]
 source [file join $layout_dir hoycs_pgen.tcl]
 
 quit -noprompt
