@@ -280,3 +280,72 @@ what is still open.
      - Not met: the pattern testbench runs its search on the whole macro,
        and the offset and tracking testbenches add about 60 CPU-minutes.
      - CPU times in the design notes, section 4, and CI's wall time.
+
+5. Third round of the design review
+===================================
+
+The third round read the plan of the lean write column against the specification. Its
+findings are listed below with the testbench that covers each and its result in the
+sign-off run of commit 90c509d (schematic macro) or the core run of commit e30075f
+(extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the circuit
+     - Covered by, and result
+   * - R3-1
+     - With DWEN two gates after IWEN the gap is zero or negative, since the
+       switch is off as soon as its gate starts to fall.
+     - serious
+     - DWEN is timed from SHR at the far end of its net, through a dummy
+       capture node and inverter, then three gates.
+     - Gap at least 114.6 ps on the schematic and 111.6 ps on the extracted
+       core, mean - 3 sigma over 30 samples, at ff.
+   * - R3-2
+     - The flip saving fails at ss on the plan's own figures once the latch,
+       generator and replica are added.
+     - serious
+     - Keeper cut off while a flip column shares and while the drivers drive,
+       ledger at ss (design notes, sections 5.2 and 5.3).
+     - Not met: 7.3 to 13.0%, out of reach by the analysis there; listed in
+       signoff/pending.
+   * - R3-3
+     - At ss one guard step cuts the residual only 1.5 to 2 times.
+     - serious
+     - Switch 1.2 um and VREF at VDD/2 + 60 mV, chosen from the window
+       testbench at ss over 30 samples.
+     - Residual 78.6 mV at ss before the final sizing (signoff sim) and
+       86.2 mV in the sign-off run, mean + 3 sigma; codes 5 and 6 at ss.
+   * - R3-4
+     - A trim write with CSEN low passes at code 0.
+     - serious
+     - The replica's CSEN pin is tied high and its precharge off (design
+       notes, section 2.36).
+     - trim_csen_independent met.
+   * - R3-5
+     - The CPU table does not close.
+     - serious
+     - Not mended; the energy testbench now runs three cycles a write.
+     - The whole run took 54 minutes of wall time on 8 cores.
+   * - R3-6
+     - The window and core testbenches must load SHR and DWEN with 16
+       columns.
+     - minor
+     - The loads are worked out from one column's measured pin charge.
+     - column_loads_estimated.inc.
+   * - R3-7
+     - A search write after reset starts from the keeper's operating point.
+     - minor
+     - The search writes 1 before 0.
+     - Trim write testbench, met.
+   * - R3-8
+     - TRIM_EN and RD changed at CLK falling inside a trim write at ss.
+     - minor
+     - They are captured at CLK rising, and the replica's data latch closes
+       with the control block's hold like the columns'.
+     - Trim write testbench, met at every corner.

@@ -35,38 +35,33 @@ Architecture", "CS Period Generator" and "Charge-Sharing Switch".
 
 ## Results
 
-The table below gives the figures of the macro from the whole sign-off run of commit 85eb429
-(`.ci/run` in a clean clone, five corners, 30 mismatch samples for the sampled rows, 55
-minutes of wall time). The macro's rows come from the schematic and the core gap from the
-extracted core. Each trimmed figure is at the code that the testbench's own search picked at
-that corner. What is not met is listed in `signoff/pending` with its reason.
+The table below gives the figures of the macro with the lean write column, from the whole
+sign-off run of commit 90c509d (`.ci/run` in a clean clone with an empty HOME, five corners,
+30 mismatch samples for the sampled rows, 54 minutes of wall time). The macro's rows run on
+the schematic. The core gap comes from `signoff run signoff/hoycs_core.toml` on commit
+e30075f, which drew the column, on the extracted core alone. Each trimmed figure is at the
+code that the testbench's own search picked at that corner. What is not met is listed in
+`signoff/pending` with its reason.
 
 | Figure | Value | Limit |
 |---|---|---|
 | Bit errors, 200 MHz pattern | 0 of 320 at every corner | 0 |
-| Non-flip write energy saving | 70.6 to 71.4% | at least 60% |
-| Flip write energy saving | 5.5% at tt, -6.2% at ss | at least 25% |
-| Residual at window end, mean + 3 sigma, 30 samples | at most 70.2 mV (ss) | at most 100 mV |
-| Gap, switch off to DWEN, mean - 3 sigma, 30 samples | at least 52.7 ps (ff) | at least 30 ps |
-| Gap on the extracted core alone, mean - 3 sigma, 30 samples | at least 50.1 ps (ff) | at least 30 ps |
-| Replica bitline move from switch off to decision, trimmed code, 30 samples | 96 to 180 mV in common, 5 to 16 mV in difference | none |
+| Non-flip write energy saving | 62.8 to 63.0% at tt, ss and sf, 61.4% at fs, 59.8% at ff | at least 60% |
+| Flip write energy saving | 11.0% at tt, 13.0% at ss, 7.3% at ff | at least 25% |
+| Residual at window end, mean + 3 sigma, 30 samples | at most 86.2 mV (ss) | at most 100 mV |
+| Gap, switch off to DWEN, mean - 3 sigma, 30 samples | at least 114.6 ps (ff) | at least 30 ps |
+| Gap on the extracted core alone, mean - 3 sigma, 30 samples | at least 111.6 ps (ff) | at least 30 ps |
 | Trim write rows (PASS cleared, CSEN-independent) | met at every corner | own rows |
-| Average power, 200 MHz, tt | 0.439 mW | at most 0.6 mW |
+| Held bitlines after a 5 us idle and a change of D, ff | 90.5 mV below VDD, 9.2 mV above VSS | own rows, 100 mV |
+| Average power, 200 MHz, tt | 0.402 mW | at most 0.6 mW |
 | Hold leakage per bit, ff 1.32 V 85 C | 1.95 nA | 1 nA (stretch) |
-| Trim comparator offset, mean ± 3 sigma, 30 samples | up to 36.7 mV (ss) | within ±10 mV |
-| Window over switch time constant, worst change from 27 C | 17.1% to 82.2% (ss) | at most 15% |
-| Residual at 0 C and 85 C with the code found at tt 27 C | 7.4 mV | at most 100 mV |
+| Window over switch time constant, worst change from 27 C | 15.9% (ff) to 80.7% (ss) | at most 15% |
+| Residual at 0 C and 85 C with the code found at tt 27 C | 25.4 mV | at most 100 mV |
 
-The first write after the power-up wait was kept at every corner. The run folders' time
-stamps add up to about 400 run-minutes with eight runs sharing the cores, above the 240
-aimed at (design notes, section 4).
-
-The core (the window generator with its delay stages, and the write column) is drawn and
-passes DRC and LVS, and `signoff/hoycs_core.toml` judges its own row, the gap from switch off
-to DWEN on the extracted core alone at code 4, which the same run passed at every corner.
-The macro's rows above still run on the schematic. On the drawn macro the pattern
-testbench at ss read nine of twenty words wrong and the flip write saved 0.3% at tt
-(design notes, section 2.28).
+The comparator's offset and the power-up row at ss gave no figure on the lean column (see
+`signoff/pending`). The core, that is the window generator with its delay stages and the
+lean write column, is drawn and passes DRC and LVS, but the column's wiring (41.2 fF) is
+above the 15 fF planned, and the macro's rows have not been moved onto the drawn core.
 
 ## Set-up and use
 
