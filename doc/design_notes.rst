@@ -760,6 +760,18 @@ On the schematic the timer is now 0.66 ns at ss, and a conventional write
 from the rail failed at tt with the first 0.5 um driver pull-downs (six bits
 at tt, pattern testbench), which are now 0.8 um.
 
+2.38 Comparator decisions that never change at ss
+-------------------------------------------------
+
+With the threshold at VDD/2 + 60 mV, the offset testbench gave no figure in 4
+of its 30 samples at ss: the coarse ramp, 4 mV steps 30 mV either side of
+the threshold, never changed the decision (sign-off run of commit 90c509d).
+A coarse ramp of 6 mV steps, 45 mV either side, left 7 of 30 samples without
+a change (signoff sim), so the ramp's range is not the cause. At tt the same
+run gave an offset of -8.1 to 25.7 mV over 30 samples. The cause was not
+found in this session, and sa_offset and sa_undecided stand in
+signoff/pending.
+
 3. Block findings not yet mended
 ================================
 
