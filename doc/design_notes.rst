@@ -1043,7 +1043,9 @@ keeper, driver on DWEN, conventional precharge) replaced the first column.
 The energy testbench measures each write over its own three cycles (section
 2.35) and prints the column's two supplies (bitline devices, logic) and a
 sixteenth of each shared one. To set the shares against the plan's budget at
-ss, a scratch copy of the testbench at the code that the search picked (5)
+ss, a scratch copy of the testbench, on the working tree between commits c17aa9a
+and c7f05c3 (before the generator's DWEN path and the driver's pull-downs were
+resized), at the code that the search picked (5)
 gave each part of the column and of the generator a supply of its own. The
 table below gives that run's shares at ss (1.08 V, 0 C) in fJ a column and
 write, beside the plan's budget at ss.
