@@ -43,6 +43,7 @@ XMP5  x     dl    WBL   VDD  sg13_lv_pmos w=0.15u l=0.26u ad=0.051p as=0.051p pd
 * the longest window.
 XMP6  cap   SHR   VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMP7  cap   CSEN  VDD   VDD  sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* 0.4 um, so the switch opens 160 ps after SHR at ss
 XMN9  cap   x     c1    VSS  sg13_lv_nmos w=0.40u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XMN10 c1    CSEN  c2    VSS  sg13_lv_nmos w=0.40u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XMN11 c2    SHR   VSS   VSS  sg13_lv_nmos w=0.40u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -52,6 +53,8 @@ XMN11 c2    SHR   VSS   VSS  sg13_lv_nmos w=0.40u l=0.13u ad=0.136p as=0.136p pd
 * ------------------------------------------------------------------------------
 XMP8  SWG   cap   VDD   VDD  sg13_lv_pmos w=0.40u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XMN12 SWG   cap   VSS   VSS  sg13_lv_nmos w=0.20u l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+* 1.2 um each, with VREF at VDD/2 + 60 mV, so the ss search picks code 5, a
+* 1.94 ns window; 1 um took code 7 at ss and ran the write past its cycle
 XMN13 WBL   SWG   WBLB  VSS  sg13_lv_nmos w=1.20u l=0.13u ad=0.408p  as=0.408p  pd=3.08u ps=3.08u
 XMP9  WBL   cap   WBLB  VDD  sg13_lv_pmos w=1.20u l=0.13u ad=0.408p  as=0.408p  pd=3.08u ps=3.08u
 
