@@ -87,6 +87,13 @@ proc total {shares} {
     return [tcl::mathop::+ {*}[dict values $shares]]
 }
 
+# Cycle 25 holds no write, so after its CLK falling edge column 0 idles in
+# conventional mode with both bitlines precharged. The idle current is taken
+# from 1.4 ns after that edge, when the charge the edge couples into the column
+# has died away, and ends before the next rising edge.
+set idleSettle 1.4e-9
+set idleLength 1.0e-9
+
 # Each write is measured over three cycles from the one before it: 9 flips
 # column 0 from 1 to 0, 12 writes 0 again, and 20 and 23 repeat them
 # conventionally. Cycle 25 is idle, and two of its cycles, the leakage that the
@@ -111,19 +118,7 @@ foreach {suffix file} {"" energy_trimmed.txt _untrimmed energy_untrimmed.txt} {
         puts [format "flip_saving%s_pct = %.4g" $suffix [expr {100 * (1 - $flip / $reference_flip)}]]
         puts [format "nonflip_saving%s_pct = %.4g" $suffix [expr {100 * (1 - $nonflip / $reference_nonflip)}]]
     }
-}
 
-# ------------------------------------------------------------------------------
-# Idle current
-# ------------------------------------------------------------------------------
-# Cycle 25 holds no write, so after its CLK falling edge column 0 idles in
-# conventional mode with both bitlines precharged. The window starts 1.4 ns
-# after that edge, when the charge the edge couples into the column has died
-# away, and ends before the next rising edge.
-set idleSettle 1.4e-9
-set idleLength 1.0e-9
-foreach {suffix file} {"" energy_trimmed.txt _untrimmed energy_untrimmed.txt} {
-    set waves [read_waves [file join $folder $file]]
     set fall [cross [column $waves time] [column $waves v(clk)] [expr {$vdd / 2}] fall 25]
     set start [expr {$fall + $idleSettle}]
     set current 0.0
