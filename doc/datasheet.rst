@@ -121,13 +121,16 @@ generator takes at ss, 1.08 V, 0 C, after a 1 us supply ramp, to come within a t
 trim step of its settled value (3.1 ms), rounded up. It takes 50 us at sf, 32 us at tt,
 7.6 us at fs and 0.33 us at ff. After that wait the first write is kept at every corner, so
 no further cycles with WE low are needed. The figures are from signoff sim runs of the
-power-up testbench at each corner on the final state of the column rework, without
-mismatch.
+power-up testbench at each corner on the first column, without mismatch. On the lean column
+the bias divider is unchanged, but in the sign-off run of commit 90c509d the power-up
+testbench's last write at ss was not kept, so the power-up sequence at ss is open.
 
 4. Timing
 =========
 
-The timing figures below come from the schematic and name the run that gave them.
+The timing figures below come from the schematic, except where a row names the drawn
+generator, and each names the run that gave it. The ss rows are at code 5, the code that
+the search picks there.
 
 .. list-table::
    :header-rows: 1
@@ -142,34 +145,31 @@ The timing figures below come from the schematic and name the run that gave them
    * - Read data valid after CLK falling, every corner
      - 1.2 ns
      - pattern testbench, which samples Q from then to the next CLK falling
-   * - Read data valid after CLK falling, ss 1.08 V 0 C
-     - 0.96 to 1.06 ns
-     - sign-off run of commit a16d0d6, pattern waveforms at ss
-   * - WEN after CLK rising, ss 1.08 V 0 C
-     - 0.45 ns
-     - scratch run of the window testbench at ss (design notes, section 2.20)
-   * - Switch on after CLK rising, ss 1.08 V 0 C
-     - 0.94 ns
+   * - SHR at the columns after CLK rising, ss 1.08 V 0 C
+     - 0.74 ns
+     - scratch run of the window testbench at ss on the final schematic
+   * - DWEN after CLK rising, ss 1.08 V 0 C
+     - 3.28 ns
      - same run
-   * - DWEN after CLK rising, ss 1.08 V 0 C, code 4
-     - 2.78 ns
-     - scratch run of the core testbench at ss on the schematic, code 4
-   * - WDONE after CLK rising, ss 1.08 V 0 C, code 4
-     - 3.53 ns
+   * - DWEN falling after CLK rising, ss 1.08 V 0 C
+     - 3.94 ns
      - same run
-   * - Input latches open again after CLK rising, ss 1.08 V 0 C, code 4
+   * - Data latches open again after CLK rising, ss 1.08 V 0 C
      - 4.34 ns
      - same run
+   * - Data latches open again after CLK rising, ss 1.08 V 0 C, drawn generator
+     - 4.90 ns
+     - same run with the extracted generator (design notes, section 2.37)
 
 5. Figures
 ==========
 
-The figures of the specification's rows are listed below, from the sign-off run named in
-the heading of the table, on the schematic except the core's gap, which is from the
-extracted core. Each trimmed figure is at the code that the
-testbench's search picked at that corner.
+The figures of the specification's rows are listed below, from the sign-off run of commit
+90c509d on the schematic, except the core's gap, which is from `signoff run
+signoff/hoycs_core.toml` on commit e30075f on the extracted core. Each trimmed figure is at
+the code that the testbench's search picked at that corner.
 
-.. list-table:: Sign-off run of commit 85eb429
+.. list-table:: Sign-off run of commit 90c509d
    :header-rows: 1
    :widths: 34 30 16 20
 
@@ -177,40 +177,32 @@ testbench's search picked at that corner.
      - Value
      - Limit
      - State
-   * - Bit errors, tt
-     - 0
-     - 0
-     - met
    * - Bit errors, every corner
      - 0 at every corner
      - 0
      - met
    * - Non-flip saving
-     - 70.6 to 71.4%
+     - 62.8 to 63.0% at tt, ss and sf, 61.4% at fs, 59.8% at ff
      - at least 60%
-     - met
+     - open at ff
    * - Flip saving
-     - 5.5% at tt, 4.0 to 5.4% at ff, sf and fs, -6.2% at ss
+     - 11.0% at tt, 13.0% at ss, 10.3% at sf, 10.6% at fs, 7.3% at ff
      - at least 25%
      - open
-   * - Flip saving, tt
-     - 5.5%
-     - at least 35%
-     - stretch
    * - Residual at window end, mean + 3 sigma
-     - at most 70.2 mV (ss)
+     - at most 86.2 mV (ss)
      - at most 100 mV
      - met
    * - Gap, switch off to DWEN, mean - 3 sigma
-     - at least 52.7 ps (ff)
+     - at least 114.6 ps (ff)
      - at least 30 ps
      - met
    * - Gap on the extracted core alone, mean - 3 sigma
-     - at least 50.1 ps (ff)
+     - at least 111.6 ps (ff)
      - at least 30 ps
      - met
    * - Average power, tt
-     - 0.439 mW
+     - 0.402 mW
      - at most 0.6 mW
      - met
    * - Hold leakage per bit, ff
@@ -218,11 +210,11 @@ testbench's search picked at that corner.
      - 1 nA
      - stretch
    * - Comparator offset, mean ± 3 sigma
-     - +36.7 mV at ss, -24.5 mV at tt
+     - no figure at ss (4 of 30 samples undecided)
      - within ±10 mV
      - open
    * - Window tracking over 0 to 85 C
-     - 17.1 to 82.2%
+     - 15.9 to 80.7%
      - at most 15%
      - open
 
