@@ -45,7 +45,8 @@ falling.
      - Read address, read every cycle
    * - Q[15:0]
      - out
-     - Read data, valid from 1.2 ns after CLK falling to the next falling edge
+     - Read data, valid from 1.2 ns after CLK falling to the next falling edge,
+       with 10 fF on each Q
    * - CSEN
      - in
      - 1 for charge sharing, 0 for the conventional mode; changed only after a cycle
@@ -94,6 +95,10 @@ and the read decoder raises one read wordline. The selected cell discharges RBL 
 0, a skewed inverter senses it, and an output latch closes at the next CLK rising edge,
 before the RBL precharge restarts.
 
+A read of the row that the same cycle writes is not supported and returns undefined data:
+at ss the write wordline rises after CLK falling, while the read runs. A read returns the
+word written in an earlier cycle.
+
 3.3 Trim
 --------
 
@@ -128,9 +133,10 @@ testbench's last write at ss was not kept, so the power-up sequence at ss is ope
 4. Timing
 =========
 
-The timing figures below come from the schematic, except where a row names the drawn
-generator, and each names the run that gave it. The ss rows are at code 5, the code that
-the search picks there.
+The timing figures below come from the schematic generator and columns, and each names
+the run that gave it. With the drawn generator a write at ss ends after the next CLK rising
+edge (section 5). The ss rows are at code 5, the code that the search picks there. The two
+setup rows are the setup that the testbenches apply; no shorter setup has been run.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +148,13 @@ the search picks there.
    * - Write input hold after CLK rising
      - 0.8 ns
      - pattern testbench, which changes the inputs then
-   * - Read data valid after CLK falling, every corner
+   * - WE, WA and D setup before CLK rising
+     - 4.2 ns
+     - pattern testbench, which changes the inputs 0.8 ns after the edge before
+   * - RA setup before CLK falling
+     - 4.5 ns
+     - pattern testbench, which changes RA 0.5 ns after the falling edge before
+   * - Read data valid after CLK falling, every corner, 10 fF on each Q
      - 1.2 ns
      - pattern testbench, which samples Q from then to the next CLK falling
    * - SHR at the columns after CLK rising, ss 1.08 V 0 C
@@ -157,9 +169,6 @@ the search picks there.
    * - Data latches open again after CLK rising, ss 1.08 V 0 C
      - 4.34 ns
      - same run
-   * - Data latches open again after CLK rising, ss 1.08 V 0 C, drawn generator
-     - 4.90 ns
-     - same run with the extracted generator (design notes, section 2.37)
 
 5. Figures
 ==========
@@ -167,7 +176,9 @@ the search picks there.
 The figures of the specification's rows are listed below, from the sign-off run of commit
 90c509d on the schematic, except the core's gap, which is from `signoff run
 signoff/hoycs_core.toml` on commit e30075f on the extracted core. Each trimmed figure is at
-the code that the testbench's search picked at that corner.
+the code that the testbench's search picked at that corner. The state of the bit-error and
+power rows on the drawn core comes from runs of the whole macro on its drawn cells made
+outside the sign-off, which the design notes, section 2.39, describe; it has no figure here.
 
 .. list-table:: Sign-off run of commit 90c509d
    :header-rows: 1
@@ -178,9 +189,9 @@ the code that the testbench's search picked at that corner.
      - Limit
      - State
    * - Bit errors, every corner
-     - 0 at every corner
+     - 0 at every corner on the schematic; fails at ss on the drawn core
      - 0
-     - met
+     - open on the drawn core
    * - Non-flip saving
      - 62.8 to 63.0% at tt, ss and sf, 61.4% at fs, 59.8% at ff
      - at least 60%
@@ -202,9 +213,9 @@ the code that the testbench's search picked at that corner.
      - at least 30 ps
      - met
    * - Average power, tt
-     - 0.402 mW
+     - 0.402 mW on the schematic; above the limit on the drawn core
      - at most 0.6 mW
-     - met
+     - open on the drawn core
    * - Hold leakage per bit, ff
      - 1.95 nA
      - 1 nA

@@ -756,9 +756,13 @@ ss). The timer's last four stages went from 0.15/0.3 um at L 0.4 um to
 column's, and the NOR, the NAND and the DWEN driver of the DWEN path to 0.5/2.0,
 1.5/2.5 and 3/6 um. The same run then reopened the latches 4.9 ns after CLK,
 and the pattern testbench at ss with the drawn generator read no bit error.
-On the schematic the timer is now 0.66 ns at ss, and a conventional write
-from the rail failed at tt with the first 0.5 um driver pull-downs (six bits
-at tt, pattern testbench), which are now 0.8 um.
+Both runs held the core fixture, whose other fifteen columns are estimated
+capacitors, and the column before its driver pull-downs grew from 0.5 to
+0.8 um. With the macro's own columns on SHR and DWEN, the drawn generator's
+write at ss ends after the next CLK edge (section 2.39). On the schematic
+the timer is now 0.66 ns at ss, and a conventional write from the rail
+failed at tt with the first 0.5 um driver pull-downs (six bits at tt,
+pattern testbench), which are now 0.8 um.
 
 2.38 Comparator decisions that never change at ss
 -------------------------------------------------
@@ -771,6 +775,40 @@ a change (signoff sim), so the ramp's range is not the cause. At tt the same
 run gave an offset of -8.1 to 25.7 mV over 30 samples. The cause was not
 found in this session, and sa_offset and sa_undecided stand in
 signoff/pending.
+
+2.39 Drawn core's write past the next edge at ss, and its power at tt
+---------------------------------------------------------------------
+
+The whole macro was run as the macro netlist wires it, with the extracted
+generator and delay stages and the extracted column in every position, so
+that SHR and DWEN carry the top level's own sixteen columns and the replica,
+each input through an sg13g2_buf_2 with 80 ps edges and 10 fF on each Q.
+These runs were made outside the sign-off and not repeated for this note, so
+it gives their outcome without figures.
+
+At ss, code 5, a write ends (WACT and DWEN fall) after the next CLK rising
+edge, and the column data latches open again only after the next CLK falling
+edge, so in back-to-back writes the next write is lost or writes the previous
+word and the 200 MHz pattern reads wrong bits; tt, ff, sf and fs read none.
+With the extracted generator and the schematic column the write still ends
+after the next edge, and with the schematic generator and the extracted
+columns it ends before it, so the drawn generator's wiring is the main cause
+and the drawn columns add a smaller part. Without the top level's estimated
+caps on SHR, DWEN, DOPEN, WPREB and IWEN, which the drawn columns partly
+duplicate, the drawn write still ends after the next edge. The sign-off
+pattern runs on the schematic generator, and the run of section 2.37 held the
+core fixture.
+
+At tt, code 4, with one random write and one random read a cycle, the macro
+on the drawn cells draws more than the specification's 0.6 mW from VDD with
+no wrong bit, and the same run with every cell's schematic well below it, so
+the excess comes with the drawn cells' wiring. The power testbench runs on
+the schematic.
+
+Not mended: the generator's write timer and DWEN path are to be sized again
+with the macro's own columns as their load, and the drawn cells' wiring cut
+(wrcol_wiring). Until then the macro's rows run on the schematic, and both
+rows stand open under macro_drawn_core in signoff/pending.
 
 3. Block findings not yet mended
 ================================

@@ -349,3 +349,9 @@ sign-off run of commit 90c509d (schematic macro) or the core run of commit e3007
      - They are captured at CLK rising, and the replica's data latch closes
        with the control block's hold like the columns'.
      - Trim write testbench, met at every corner.
+   * - R3-9
+     - The pattern and power rows run on the schematic, so the drawn core's
+       write at ss ending past the next edge went unseen.
+     - serious
+     - Not mended (design notes, section 2.39).
+     - macro_drawn_core in signoff/pending, open.

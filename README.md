@@ -45,7 +45,7 @@ code that the testbench's own search picked at that corner. What is not met is l
 
 | Figure | Value | Limit |
 |---|---|---|
-| Bit errors, 200 MHz pattern | 0 of 320 at every corner | 0 |
+| Bit errors, 200 MHz pattern | 0 of 320 at every corner on the schematic; fails at ss on the drawn core, so open | 0 |
 | Non-flip write energy saving | 62.8 to 63.0% at tt, ss and sf, 61.4% at fs, 59.8% at ff | at least 60% |
 | Flip write energy saving | 11.0% at tt, 13.0% at ss, 7.3% at ff | at least 25% |
 | Residual at window end, mean + 3 sigma, 30 samples | at most 86.2 mV (ss) | at most 100 mV |
@@ -53,7 +53,7 @@ code that the testbench's own search picked at that corner. What is not met is l
 | Gap on the extracted core alone, mean - 3 sigma, 30 samples | at least 111.6 ps (ff) | at least 30 ps |
 | Trim write rows (PASS cleared, CSEN-independent) | met at every corner | own rows |
 | Held bitlines after a 5 us idle and a change of D, ff | 90.5 mV below VDD, 9.2 mV above VSS | own rows, 100 mV |
-| Average power, 200 MHz, tt | 0.402 mW | at most 0.6 mW |
+| Average power, 200 MHz, tt | 0.402 mW on the schematic; above the limit on the drawn core, so open | at most 0.6 mW |
 | Hold leakage per bit, ff 1.32 V 85 C | 1.95 nA | 1 nA (stretch) |
 | Window over switch time constant, worst change from 27 C | 15.9% (ff) to 80.7% (ss) | at most 15% |
 | Residual at 0 C and 85 C with the code found at tt 27 C | 25.4 mV | at most 100 mV |
@@ -61,7 +61,10 @@ code that the testbench's own search picked at that corner. What is not met is l
 The comparator's offset and the power-up row at ss gave no figure on the lean column (see
 `signoff/pending`). The core, that is the window generator with its delay stages and the
 lean write column, is drawn and passes DRC and LVS, but the column's wiring (41.2 fF) is
-above the 15 fF planned, and the macro's rows have not been moved onto the drawn core.
+above the 15 fF planned. On the drawn core the macro fails two rows that it meets on the
+schematic: with the drawn generator a write at ss ends after the next CLK rising edge, so the
+200 MHz pattern fails at ss, and at tt its average power is above 0.6 mW. Both stand open
+under `macro_drawn_core` in `signoff/pending`.
 
 ## Set-up and use
 
