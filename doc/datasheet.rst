@@ -135,7 +135,7 @@ testbench's last write at ss was not kept, so the power-up sequence at ss is ope
 
 The timing figures below come from the schematic generator and columns, and each names
 the run that gave it. With the drawn generator a write at ss ends after the next CLK rising
-edge (section 5). The ss rows are at code 5, the code that the search picks there. The two
+edge (design notes, section 2.39). The ss rows are at code 5, the code that the search picks there. The two
 setup rows are the setup that the testbenches apply; no shorter setup has been run.
 
 .. list-table::

@@ -796,8 +796,7 @@ columns it ends before it, so the drawn generator's wiring is the main cause
 and the drawn columns add a smaller part. Without the top level's estimated
 caps on SHR, DWEN, DOPEN, WPREB and IWEN, which the drawn columns partly
 duplicate, the drawn write still ends after the next edge. The sign-off
-pattern runs on the schematic generator, and the run of section 2.37 held the
-core fixture.
+pattern runs on the schematic generator.
 
 At tt, code 4, with one random write and one random read a cycle, the macro
 on the drawn cells draws more than the specification's 0.6 mW from VDD with
